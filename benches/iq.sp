@@ -1,0 +1,24 @@
+* iq.sp  quiescent supply and tail current at rest
+.include cells/kb_top.spice
+.include benches/fixture.spice
+
+.param vin=1.0 fast=1 b4=1 b3=0 b2=0 b1=0 b0=0
+Vdd  vdd  0 {vdd}
+Vddl vddl 0 {vdd}
+Vsrc vsrc 0 {vin}
+Vsense vline sense 0
+
+.control
+set num_threads=1
+save i(vdd) i(vddl) i(vssl) v(vline)
+tran 10n 20u
+let supply = -i(vdd) - i(vddl)
+meas tran iq_a    avg supply  from=15u to=20u
+meas tran itail_a avg i(vssl) from=15u to=20u
+let iq_ua    = iq_a * 1e6
+let itail_ua = itail_a * 1e6
+echo "iq_ua = $&iq_ua"
+echo "itail_ua = $&itail_ua"
+show all : vds vdsat id > show_rest.txt
+.endc
+.end

@@ -1,0 +1,59 @@
+* ------------------------------------------------------------------------------
+* kb_ota.spice  folded-cascode line follower with boost legs
+* ------------------------------------------------------------------------------
+
+.subckt kb_ota VDDL VSSL VSS INP INN OUT VBN VBNC BOOSTP TAIL
+
+* ---- signal path -------------------------------------------------------------
+
+* input pair
+Xinp       fold_p  INP     TAIL    VSS   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.75 nf=8  ad=11.6  as=11.6  pd=84.64 ps=84.64  $ gm/Id 26 /V at 2 uA, 30 um2
+Xinn       fold_n  INN     TAIL    VSS   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.75 nf=8  ad=11.6  as=11.6  pd=84.64 ps=84.64  $ twin of Xinp
+
+* tail sink
+* The tail has no cascode because TAIL falls to about 0.3 V at 0.8 V in (ss, 0 C),
+* too little for two devices in saturation.
+Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=36.5 l=2    nf=8  ad=10.59 as=10.59 pd=77.64 ps=77.64  $ 3.6 uA static, centres the tail with the rest boost
+
+* folding sources
+Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ 9 units, 4.5 uA, area for offset
+Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ twin of Xsource_p
+
+* boost legs
+Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9   $ 5 sampling units, 1.25 x tail boost
+Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9   $ 5 sampling units, 1.25 x tail boost
+
+* pmos cascodes
+Xcascode_p mirror  pcas    fold_p  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz
+Xcascode_n OUT     pcas    fold_n  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz
+
+* nmos mirror, low-voltage cascode
+Xmcas_p    mirror  VBNC    mid_p   VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74
+Xmcas_n    OUT     VBNC    mid_n   VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74
+Xmirror_p  mid_p   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74  $ area for 1/f noise, pole still 10 x unity gain
+Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74  $ twin of Xmirror_p
+
+* ---- bias --------------------------------------------------------------------
+
+* folding source replica
+* The copy is 5.3 um wide rather than one 5 um unit to make up for its low Vds
+* under the cascode, so the folding sources reach 4.5 uA.
+Xrep_sink  rep_mid VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=2    nf=1  ad=1.54  as=1.54  pd=11.18 ps=11.18  $ 0.5 uA from VBN
+Xrep_ncas  pbias   VBNC    rep_mid VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=2    nf=1  ad=1.54  as=1.54  pd=11.18 ps=11.18
+Xrep_pcas  pbias   pcas    replica VDDL  sky130_fd_pr__pfet_01v8      w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ density of Xcascode_p
+Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=5    l=4    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one folding source unit
+
+* cascode gate
+Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=2.5  l=2    nf=1  ad=0.73  as=0.73  pd=5.58  ps=5.58   $ half unit, 0.22 uA
+Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1    l=15   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ folding nodes 0.25 V below VDDL
+
+* ---- wire loads --------------------------------------------------------------
+
+Cw_fold_p  fold_p  VSS  5f  $ wire estimate
+Cw_fold_n  fold_n  VSS  5f  $ wire estimate
+Cw_mirror  mirror  VSS  5f  $ wire estimate
+Cw_tail    TAIL    VSS  8f  $ wire estimate, centroid routing
+Cw_pbias   pbias   VDDL 5f  $ wire estimate
+Cw_pcas    pcas    VDDL 5f  $ wire estimate
+
+.ends kb_ota

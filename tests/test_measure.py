@@ -1,0 +1,213 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  settling, overshoot, start-up and margin figures
+# ------------------------------------------------------------------------------
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from korebias import measure
+from korebias.measure import MeasureError
+
+TAU = 36e-9
+LN100 = math.log(100.0)
+
+
+# ------------------------------------------------------------------------------
+# analytic records
+# ------------------------------------------------------------------------------
+def rc_step(time, t_step, start, final, tau):
+    rising = np.clip(time - t_step, 0.0, None)
+    return start + (final - start) * (1.0 - np.exp(-rising / tau))
+
+
+def second_order_step(time, t_step, start, final, zeta, omega):
+    t = np.clip(time - t_step, 0.0, None)
+    damped = omega * math.sqrt(1 - zeta**2)
+    shape = 1 - np.exp(-zeta * omega * t) * (np.cos(damped * t) + zeta * omega / damped * np.sin(damped * t))
+    return start + (final - start) * shape
+
+
+def source_step(time, t_step, start, final, edge=1e-9):
+    return start + (final - start) * np.clip((time - t_step) / edge, 0.0, 1.0)
+
+
+def record(tau_rise, tau_fall, t_rise=1e-6, t_fall=3e-6, t_end=5e-6):
+    time = np.unique(np.concatenate([np.linspace(0, t_end, 50001),
+                                     [t_rise, t_rise + 1e-9, t_fall, t_fall + 1e-9]]))
+    vsrc = source_step(time, t_rise, 0.8, 1.2) + source_step(time, t_fall, 0.0, -0.4)
+    vline = np.where(time < t_fall,
+                     rc_step(time, t_rise, 0.8, 1.2, tau_rise),
+                     rc_step(time, t_fall, 1.2, 0.8, tau_fall))
+    return {"time": time, "v(vsrc)": vsrc, "v(vline)": vline}
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+
+
+# ------------------------------------------------------------------------------
+# settling
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("start, final", [(0.8, 1.2), (1.2, 0.8)])
+def test_rc_settling_both_directions(start, final):
+    time = np.linspace(0, 2e-6, 200001)
+    value = rc_step(time, 0.5e-6, start, final, TAU)
+    t = measure.settling_time(time, value, 0.5e-6, 2e-6, start, final)
+    assert t == pytest.approx(TAU * LN100, rel=2e-3)
+
+
+def test_settling_is_zero_when_already_inside():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.full_like(time, 1.2)
+    assert measure.settling_time(time, value, 0.1e-6, 1e-6, 0.8, 1.2) == 0.0
+
+
+def test_unsettled_record_gives_the_whole_window():
+    time = np.linspace(0, 1e-6, 10001)
+    value = rc_step(time, 0.1e-6, 0.8, 1.2, 1e-6)
+    assert measure.settling_time(time, value, 0.1e-6, 1e-6, 0.8, 1.2) == pytest.approx(0.9e-6)
+
+
+def test_rc_has_no_overshoot_either_way():
+    time = np.linspace(0, 2e-6, 20001)
+    for start, final in [(0.8, 1.2), (1.2, 0.8)]:
+        value = rc_step(time, 0.5e-6, start, final, TAU)
+        assert measure.overshoot_pct(time, value, 0.5e-6, 2e-6, start, final) == 0.0
+
+
+@pytest.mark.parametrize("start, final", [(0.8, 1.2), (1.2, 0.8)])
+def test_second_order_overshoot(start, final):
+    zeta = 0.5
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    time = np.linspace(0, 4e-6, 400001)
+    value = second_order_step(time, 0.5e-6, start, final, zeta, 2 * math.pi * 5e6)
+    assert measure.overshoot_pct(time, value, 0.5e-6, 4e-6, start, final) == pytest.approx(expected, rel=1e-3)
+
+
+def test_undershoot_of_a_falling_step_is_not_overshoot():
+    # a falling step that stops short of its final value first has no overshoot
+    time = np.linspace(0, 2e-6, 20001)
+    value = rc_step(time, 0.5e-6, 1.2, 0.8, TAU) + 0.01 * np.exp(-np.clip(time - 0.5e-6, 0, None) / 1e-7) * (time > 0.5e-6)
+    assert measure.overshoot_pct(time, value, 0.5e-6, 2e-6, 1.2, 0.8) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# settle bench records
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("tau_rise, tau_fall", [(30e-9, 45e-9), (45e-9, 30e-9)])
+def test_settle_figures_keep_rise_and_fall_apart(tau_rise, tau_fall):
+    figures = measure.settle_figures(record(tau_rise, tau_fall))
+    assert figures["rise"] == pytest.approx(tau_rise * LN100 * 1e9, rel=3e-3)
+    assert figures["fall"] == pytest.approx(tau_fall * LN100 * 1e9, rel=3e-3)
+
+
+@pytest.mark.parametrize("ring_rise, ring_fall", [(True, False), (False, True)])
+def test_worst_overshoot_in_both_orders(ring_rise, ring_fall):
+    columns = record(TAU, TAU)
+    time = columns["time"]
+    omega = 2 * math.pi * 5e6
+    if ring_rise:
+        ring = second_order_step(time, 1e-6, 0.8, 1.2, 0.5, omega)
+        columns["v(vline)"] = np.where((time >= 1e-6) & (time < 3e-6), ring, columns["v(vline)"])
+    if ring_fall:
+        ring = second_order_step(time, 3e-6, 1.2, 0.8, 0.7, omega)
+        columns["v(vline)"] = np.where(time >= 3e-6, ring, columns["v(vline)"])
+    zeta = 0.5 if ring_rise else 0.7
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    assert measure.settle_figures(columns)["overshoot"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_worst_picks_the_larger_in_either_order():
+    assert measure.worst([1.0, 3.0]) == 3.0
+    assert measure.worst([3.0, 1.0]) == 3.0
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, math.nan])
+
+
+def test_wrdata_round_trip(tmp_path):
+    path = tmp_path / "settle_fast.dat"
+    write_wrdata(path, record(30e-9, 45e-9))
+    figures = measure.settle_figures(measure.read_wrdata(path))
+    assert figures["rise"] == pytest.approx(30e-9 * LN100 * 1e9, rel=3e-3)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short.txt", "wrdata_ragged.txt", "absent.txt"])
+def test_bad_wrdata_fails(cases, name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(cases / name)
+
+
+def test_settle_command_fails_without_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "settle"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# start-up
+# ------------------------------------------------------------------------------
+def startup_record(t_ramp, current_final, t_on, tau=1e-6, t_end=60e-6):
+    time = np.linspace(0, t_end, 60001)
+    supply = np.clip(time / t_ramp, 0, 1) * 1.8
+    current = np.where(time > t_on, current_final * (1 - np.exp(-(time - t_on) / tau)), 0.0)
+    return time, supply, current
+
+
+def test_start_time_of_a_known_start():
+    time, supply, current = startup_record(1e-6, 5e-6, 2e-6)
+    # within 2% after ln(50) time constants from t_on, supply good at 0.9 us
+    expected = 2e-6 + math.log(50) * 1e-6 - 0.9e-6
+    assert measure.start_time(time, supply, current, 5e-6) == pytest.approx(expected, abs=2e-9)
+
+
+def test_dead_reference_never_passes():
+    # the core stays at a leakage current, which is its own final value
+    time, supply, _ = startup_record(1e-6, 5e-6, 2e-6)
+    leakage = np.full_like(time, 3e-12)
+    assert measure.start_time(time, supply, leakage, 5e-6) is None
+
+
+def test_wrong_stable_state_never_passes():
+    time, supply, current = startup_record(1e-6, 3e-6, 1e-6)
+    assert measure.start_time(time, supply, current, 5e-6) is None
+
+
+def test_reference_run_must_be_running(tmp_path):
+    path = tmp_path / "startup_reference.txt"
+    path.write_text("iout1 = 5.0e-6\niout2 = 1e-11\n")
+    with pytest.raises(MeasureError):
+        measure.read_reference(path)
+    path.write_text("iout1 = 5.0e-6\niout2 = 4.9e-6\n")
+    assert measure.read_reference(path)["iout2"] == pytest.approx(4.9e-6)
+
+
+def test_startup_takes_the_later_output(tmp_path):
+    (tmp_path / "startup_reference.txt").write_text("iout1 = 5e-6\niout2 = 5e-6\n")
+    for run, t_ramp in (("zero", 1e-12), ("ramp", 1e-6)):
+        time, supply, early = startup_record(t_ramp, 5e-6, 1e-6)
+        _, _, late = startup_record(t_ramp, 5e-6, 5e-6)
+        write_wrdata(tmp_path / f"startup_{run}.dat",
+                     {"time": time, "v(vdd)": supply, "i(vm1)": early, "i(vm2)": late})
+    t_start, notes = measure.startup_figures(tmp_path)
+    assert not notes
+    assert t_start == pytest.approx(5 + math.log(50) - 0.0, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# saturation margin
+# ------------------------------------------------------------------------------
+def test_margin_skips_switches_and_off_devices(cases, tmp_path):
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_rest.txt")
+    margin, name, _ = measure.least_margin(tmp_path)
+    assert margin == pytest.approx(0.1)
+    assert name.startswith("m.xt.xr.xm2")
+
+
+def test_margin_fails_without_reports(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.least_margin(tmp_path)

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# boost.py  adaptive cell boost sweep and step
+# ------------------------------------------------------------------------------
+"""Design bench of kb_adapt, outside sign-off.
+
+The cell is swept against Vd = V1 - V2 with V1 held at each rest level, TAIL
+held where the follower's input pair would hold it, and both OTA boost legs
+emulated at BOOSTP. The boost is the current that the cell sinks from TAIL.
+A second run steps V1 by 0.4 V with V2 following through a 36 ns lag.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from korebias.measure import read_wrdata, column  # noqa: E402
+
+CORNERS = {
+    "tt":   {"process": "tt", "res": "nom",  "cap": "nom",  "vdd": 1.80, "temp": 27},
+    "slow": {"process": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 0},
+    "fast": {"process": "ff", "res": "low",  "cap": "low",  "vdd": 1.98, "temp": 105},
+}
+LEVELS = (0.8, 1.0, 1.2)
+TAIL_DROP = 0.3          # follower pair's common source below V1
+LEG_DRAIN = 0.9          # OTA folding node level
+TABLE_VD = (-0.4, -0.3, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
+
+
+def header(corner):
+    spec = CORNERS[corner]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
+              "low": "res_low__cap_low"}[spec["res"]]
+    files = [f"continuous/parameters_fet_{spec['process']}.spice",
+             f"continuous/parameters_res_{spec['res']}.spice",
+             f"continuous/parameters_cap_{spec['cap']}.spice",
+             "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{spec['process']}.spice", f"rescap/{rescap}.spice"]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {kit / name}" for name in files]
+    lines += [f".temp {spec['temp']}", f".param vdd={spec['vdd']}"]
+    return "\n".join(lines)
+
+
+def fixture():
+    return f"""
+.include {ROOT}/cells/kb_adapt.spice
+.param fast=1 level=1.0 vd=0
+Vddl vddl 0 {{vdd}}
+Vmode mode 0 {{fast*vdd}}
+Vssl vssl 0 0
+xa vddl vssl 0 v1 v2 mode tail boostp kb_adapt
+
+* OTA boost legs, drains held at the folding node level
+xleg1 leg1 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xleg2 leg2 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
+Vleg1 leg1 0 {LEG_DRAIN}
+Vleg2 leg2 0 {LEG_DRAIN}
+"""
+
+
+def sweep_deck(corner):
+    runs = []
+    for fast in (1, 0):
+        for level in LEVELS:
+            tag = f"{'fast' if fast else 'lp'}_{level:.1f}"
+            runs.append(f"""alterparam fast = {fast}
+alterparam level = {level}
+reset
+dc Vd -0.5 0.5 0.01
+let boost = -i(vtail)
+wrdata sweep_{tag}.dat boost""")
+    return f"""* boost sweep
+{header(corner)}
+{fixture()}
+Vlevel v1 0 {{level}}
+Vd v1 v2 0
+Vtail tail 0 {{level - {TAIL_DROP}}}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def step_deck(corner):
+    return f"""* boost step
+{header(corner)}
+{fixture()}
+Vstep v1 0 PWL(0 0.8 100n 0.8 101n 1.2 1.1u 1.2 1.101u 0.8)
+Rlag v1 v2 36k
+Clag v2 0 1p
+Btail tail 0 v = v(v1) - {TAIL_DROP}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 2u 0 0.2n
+let boost = -i(btail)
+wrdata step.dat v(v1) v(v2) boost
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    (folder / (name + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"ngspice failed on {folder / name}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--plot", default=str(ROOT / "doc" / "boost.png"))
+    arguments = parser.parse_args()
+
+    folder = ROOT / "build" / "boost" / arguments.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    run(folder, "sweep.sp", sweep_deck(arguments.corner))
+    run(folder, "step.sp", step_deck(arguments.corner))
+
+    # sweep table
+    curves = {}
+    for mode in ("fast", "lp"):
+        for level in LEVELS:
+            data = read_wrdata(folder / f"sweep_{mode}_{level:.1f}.dat")
+            curves[mode, level] = (column(data, "v-sweep"), column(data, "boost"))
+    print(f"boost into the tail sink (uA) at {arguments.corner}; Vd = V1 - V2")
+    print("mode level " + " ".join(f"{vd:>6.2f}" for vd in TABLE_VD))
+    for (mode, level), (vd, boost) in curves.items():
+        values = np.interp(TABLE_VD, vd, boost) * 1e6
+        print(f"{mode:<4} {level:5.1f} " + " ".join(f"{v:6.2f}" for v in values))
+
+    # step onset and decay
+    step = read_wrdata(folder / "step.dat")
+    time = column(step, "time")
+    boost = column(step, "boost")
+    rest = np.interp(90e-9, time, boost)
+    for label, start, end in (("rise", 100e-9, 1.1e-6), ("fall", 1.1e-6, 2e-6)):
+        window = (time >= start) & (time <= end)
+        peak = boost[window].max()
+        onset = time[window][np.argmax(boost[window] > rest + 0.5 * (peak - rest))] - start
+        print(f"step {label}: rest {rest * 1e6:.2f} uA, peak {peak * 1e6:.1f} uA, "
+              f"half of peak after {onset * 1e9:.1f} ns")
+
+    if arguments.plot:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+        for (mode, level), (vd, boost) in curves.items():
+            if mode == "lp" and level != 1.0:
+                continue
+            # only where the line (V2) stays inside its 0.8 to 1.2 V range
+            line = level - vd
+            inside = (line >= 0.8 - 1e-9) & (line <= 1.2 + 1e-9)
+            style = "-" if mode == "fast" else "--"
+            axes.semilogy(vd[inside], np.clip(boost[inside], 1e-9, None) * 1e6, style,
+                          label=f"{mode}, V1 = {level:.1f} V")
+        axes.set_xlabel("Vd = V1 - V2 (V)")
+        axes.set_ylabel("tail boost (uA)")
+        axes.set_title(f"kb_adapt boost, schematic, {arguments.corner}")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(arguments.plot)
+        print(f"plot: {arguments.plot}")
+
+
+if __name__ == "__main__":
+    main()
