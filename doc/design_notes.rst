@@ -6,53 +6,166 @@
 korebias design notes
 =====================
 
-1. Line driver OTA
-==================
-
 Each note gives the failure, its cause and the fix. Figures are from the
 schematic at tt (1.80 V, 27 C) in the block's own testbench unless another
-corner is named.
+corner or a signoff run is named.
 
-1.1 Folding sources short of headroom
+1. Reference, trim and output mirror
+====================================
+
+1.1 Core current 30% high
+-------------------------
+With R = 27 kohm the core ran at 2.63 uA. The unit device is in moderate
+inversion at 2 uA, so the drop on R is about 71 mV rather than UT ln 8 = 54 mV.
+R was sized from simulation to a 34.5 um long res_high_po_0p35 (about
+35 kohm), which gives 2.00 uA.
+
+1.2 Binary weights off with narrow fingers
+------------------------------------------
+ngspice picks the model bin from the total width, not the finger width. With
+0.5 um fingers bits 0 to 3 gave 0.97, 0.93, 0.68 and 0.39 of their weight, so
+the 15 to 16 step was 10.2% and the 7 to 8 step was -3.3%. Every finger is now
+7 um wide, which puts every weight in the widest bin, and every step is
+1.39% at tt. At 69 nA per unit and L of at most 20 um (the longest binned
+nfet_01v8) an overdrive of 0.15 V is out of reach, so the array runs in
+moderate inversion and its matching comes from area (35 um2 per unit, carry
+step sigma 0.08 LSB over 30 samples).
+
+1.3 Model checks abort at ss
+----------------------------
+nfet_01v8 at w=0.42 l=20 and at w=4 l=0.15 nf=4 stop the ss run with a
+negative Pclm. The start-up pull-down was widened to 0.5 um and the trim
+switches lengthened to 0.5 um.
+
+1.4 Margins lost at the corners
+-------------------------------
+The output mirror master had no margin because its cascode bias was too high
+(bias diode l=2, now l=8). The trim diode cascode went 22 mV into triode at
+fast and 105 C because a strong-inversion cascode-gate diode does not fall
+with temperature as the array gate does (now w=2 l=8). The reference PMOS
+mirror kept only 55 mV at slow (cascode bias diode l=4, now l=6).
+
+1.5 Start-up record rang
+------------------------
+With trapezoidal integration the output current rang by about 1% at every
+time step, half the start-up band. The start-up bench uses Gear integration.
+
+2. Line driver OTA
+==================
+
+2.1 Folding sources short of headroom
 -------------------------------------
 The folding sources had only 0.145 V across them at tt. The cascode-gate diode
 (w=2 l=4 at 0.5 uA) sat too close to VDDL. A w=1 l=15 diode at 0.22 uA now
 holds the folding nodes about 0.25 V below VDDL, with 105 mV of saturation
 margin at ss, 1.62 V, 0 C.
 
-1.2 Cascode in the cascode-gate branch
+2.2 Cascode in the cascode-gate branch
 --------------------------------------
 The NMOS cascode of the cascode-gate branch kept only 54 mV of margin at ss,
 because its drain sits near 0.31 V. The branch is now a single NMOS copy of
 VBN.
 
-1.3 Folding sources barely above the tail
+2.3 Folding sources barely above the tail
 -----------------------------------------
 The cascoded replica copy of VBN gave 0.471 uA instead of 0.5 uA, because it
 runs at about 0.2 V Vds against the reference diode's 0.55 V. The folding
 sources were then only 0.1 uA above the tail at 1.2 V in. The copy was widened
 to 5.3 um, which gives 4.57 uA per folding source.
 
-1.4 No cascode on the tail sink
+2.4 No cascode on the tail sink
 -------------------------------
 TAIL falls to 0.307 V at 0.8 V in at ss and 0 C, which leaves about 40 mV of
 margin for two stacked devices. The tail sink is a single device. Its change
 over 0.8 to 1.2 V in (0.19 uA) stays inside the 3.8 to 4.2 uA tail row.
 
-1.5 Mirror flicker noise
+2.5 Mirror flicker noise
 ------------------------
 With a w=10 l=1 NMOS mirror the line noise at 100 kHz was 83 nV/rtHz, mostly
 the mirror's 1/f noise. A w=15 l=1.5 mirror gives 70.5 nV/rtHz with its pole
 still above ten times the unity-gain frequency. A w=20 l=2 mirror would lower
 the offset further but puts the pole at six times the unity-gain frequency.
 
-1.6 Offset from the folding sources
+2.6 Offset from the folding sources
 -----------------------------------
 With w=22.5 l=2 folding sources the offset sigma was 2.8 mV over 30 samples.
 Four times the area (w=45 l=4) brings it to 2.31 mV over 60 samples.
 
-1.7 Looped noise analysis read the first pass
+2.7 Looped noise analysis read the first pass
 ---------------------------------------------
 In a .noise loop, ``setplot noise1`` kept reading the first pass's spectrum,
 so every input level looked alike. Each pass now starts with ``destroy all``,
 and the signoff noise bench runs a single point at 100 kHz.
+
+3. Adaptive cell
+================
+
+3.1 Foot sink latched
+---------------------
+A foot sink gated from the reference control node latched with the foot at
+0 V and the control node at VDDL, a positive loop through the replica's gate
+on the foot. That path was removed.
+
+3.2 Too little gain in the paper's form
+---------------------------------------
+With each midpoint referred to its own foot, the midpoint moves only Vd/n and
+the sensing device needs n UT per e-fold, so the boost grew about 5-fold by
+0.15 V (n near 1.5 for short lvt devices). Each sensing device now sits on a
+replica reference that follows the opposite midpoint.
+
+3.3 Shared replica pair jumped
+------------------------------
+A series replica pair meant to follow the lower input jumped about 0.17 V
+when one gate rose, which cancelled the drive. It was replaced by one
+follower-fed replica per side.
+
+3.4 Falling step waited on the foot
+-----------------------------------
+A fixed 60 nA foot sink took about 30 ns to pull the foot down on a falling
+step, the same failure as stacks with their feet on VSS. The foot is now
+driven by a flipped voltage follower from a series pair on V1 and V2. The fall
+is still the slower edge: the boost reaches 4 uA about 20 ns after the step
+and peaks near 15 uA (``make boost``, tt), against about 65 uA static.
+
+3.5 Foot shunt out of headroom
+------------------------------
+An lvt foot shunt could not let the foot rise above its own Vgs at 1.2 V in,
+and the stacks drew 1 to 2.3 uA. The shunt is a regular-VT device.
+
+3.6 Little headroom at 0.8 V in
+-------------------------------
+At 0.8 V in the chain V1 - Vgs(top) - Vgs(replica) leaves the replica
+references at 0 V, and their shunts work in triode (-27 mV margin at tt,
+-301 mV at slow in the settle and stab benches of the signoff run). A smaller
+or wider replica fixed the DC point but slowed the boost onset, so it was not
+kept. The settle rows still hold at every corner, and the margin is listed
+as open.
+
+3.7 Mirror ratios in the kit's models
+-------------------------------------
+The kit's models bin by total width, so a 4:1 finger ratio gives 4.4 to 5.4.
+The tail sink runs at about 4.6 to 5.1 times the sampling current and each
+OTA boost leg at 4.2 to 4.8 times, rather than 4 and 5.
+
+3.8 Boost flattens near the bottom of the line range
+----------------------------------------------------
+With V1 at 1.0 V the boost stops near 9.6 uA once the line falls below about
+0.85 V (``make boost``, tt). The full steps of the line range are not
+affected, because the rising step has V1 at 1.2 V.
+
+4. Integration
+==============
+
+4.1 Tail above its row at 1.2 V in
+----------------------------------
+With a 3.7 uA static tail the VSSL current was 4.24 uA at 1.2 V in, because
+the cell's rest boost reaches 0.44 uA there and the sink ratio came out near
+4.6 (note 3.7). The static tail was cut to 3.6 uA (w=36.5), which gives 3.87
+to 4.09 uA over 0.8 to 1.2 V (iq bench, tt).
+
+4.2 Trim drift read zero
+------------------------
+The trim bench set the temperature and then called reset, which restored the
+header's 27 C, so every temperature point was the same and the drift read
+0%. The temperature is now set after the reset, and the run log shows each
+temperature.
