@@ -16,6 +16,7 @@ Vtest  test  0     dc 0 ac 1
 set num_threads=1
 let pm_fast = 1000
 let pm_lp = 1000
+let sense_cap = 0
 foreach mode 1 0
   foreach level 0.8 1.0 1.2
     alterparam fast = $mode
@@ -32,6 +33,15 @@ foreach mode 1 0
     meas ac unity_hz when loop_db=0 fall=1
     meas ac phase_deg find loop_deg at=$&unity_hz
     let margin = 180 + phase_deg
+
+    * gate load on the line, from the test current at 100 kHz
+    let sense_admittance = -i(vtest) / v(sense)
+    let sense_farad = imag(sense_admittance) / (2 * pi * frequency)
+    unlet sense_at
+    meas ac sense_at find sense_farad at=100k
+    if sense_at > sense_cap
+      let sense_cap = sense_at
+    end
     echo "mode $mode at $level V: unity $&unity_hz Hz, margin $&margin deg"
     if $mode = 1
       if margin < pm_fast
@@ -46,5 +56,7 @@ foreach mode 1 0
 end
 echo "pm_fast_deg = $&pm_fast"
 echo "pm_lp_deg = $&pm_lp"
+let sense_cap_ff = sense_cap * 1e15
+echo "sense_cap_ff = $&sense_cap_ff"
 .endc
 .end

@@ -33,12 +33,12 @@ XM6   BOOSTP MIDB   REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.45 nf=1 ad
 
 * side A reference
 XMRA  REFCTLA MIDA  REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.45 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ replica of M6, same L
-XMSA  REFA   REFCTLA VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ short shunt, sinks the peak Is
+XMSA  REFA   REFCTLA VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.18 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ short shunt, sinks the peak Is
 XMPXA REFCTLA PBIAS VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=2    nf=2 ad=0.58  as=0.58  pd=5.16 ps=5.16 $ two units, 140 nA sets slew of REFCTLA
 
 * side B reference
 XMRB  REFCTLB MIDB  REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.45 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ replica of M5, same L
-XMSB  REFB   REFCTLB VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ short shunt, sinks the peak Is
+XMSB  REFB   REFCTLB VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.18 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ short shunt, sinks the peak Is
 XMPXB REFCTLB PBIAS VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=2    nf=2 ad=0.58  as=0.58  pd=5.16 ps=5.16 $ two units, 140 nA
 
 * ------------------------------------------------------------------------------

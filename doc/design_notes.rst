@@ -153,6 +153,22 @@ With V1 at 1.0 V the boost stops near 9.6 uA once the line falls below about
 0.85 V (``make boost``, tt). The full steps of the line range are not
 affected, because the rising step has V1 at 1.2 V.
 
+3.9 Model check aborts at fast
+------------------------------
+The replica shunts MSA and MSB were first drawn at l=0.15. At ff and 105 C
+the kit's lvt model bin for that size fails its parameter check (Pclm
+negative), and ngspice aborted the low-power sweep of ``make boost``. The
+shunts are now l=0.18, which passes the check and moves the tt boost table
+by under 2%.
+
+3.10 Boost spread over corners
+------------------------------
+At slow (ss, 1.62 V, 0 C) the cell rests at 0.02 uA with V1 at 0.8 V and gives
+only 0.51 uA at Vd = -0.15 V and 29 uA at -0.4 V, against 4.2 and 65 uA at tt
+(``make boost CORNER=slow``). The replica chain has no headroom there (note
+3.6). The falling step at slow still settles in 238 ns, 12 ns inside its
+limit, so this is the first item for the corner work.
+
 4. Integration
 ==============
 

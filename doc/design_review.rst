@@ -33,7 +33,7 @@ otherwise.
      - blocks main rows
      - Stack feet follow the common mode, midpoints stay at tens of fF, rest
        current budgeted inside the tail.
-     - settle, falling step: 134.1 ns at tt, 237.4 ns worst (slow), met;
+     - settle, falling step: 135.4 ns at tt, 238.4 ns worst (slow), met;
        ``make boost`` cell step at tt
    * - 2
      - Boost depends on the rest level. Midpoints at 0.175 V (0.8 V in) and
@@ -96,8 +96,8 @@ otherwise.
        grows 10 to 35%.
      - risks settle rows
      - Line budgeted at 2.15 pF, short-L cell devices.
-     - settle, met at three corners. The capacitance on SENSE is not yet
-       printed by stab
+     - settle, met at three corners; stab prints the gate load on SENSE,
+       102 to 104 fF with the loop broken
    * - 11
      - A static boost curve swept at 1.0 V predicts the fall 23 to 32% fast,
        and the reference current with both bulks on VSS is UT ln K / R, not
@@ -156,7 +156,7 @@ A second reading of the plan, again without simulation, gave the cases below.
        error in the weak-inversion tail copy costs about 12% of the tail.
      - risks settle rows
      - Fast rise and fall held over mismatch samples at tt.
-     - settle, 5 samples: 159.3 ns rise and 169.5 ns fall worst, met
+     - settle, 5 samples: 159.8 ns rise and 170.5 ns fall worst, met
    * - S4
      - No figure reads IOUT2, so a mismatched or dead second output passes.
      - risks iref_trim

@@ -39,12 +39,15 @@ def header(corner):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
               "low": "res_low__cap_low"}[spec["res"]]
+    # the same model files, in the same order, as the sign-off runs use
     files = [f"continuous/parameters_fet_{spec['process']}.spice",
              f"continuous/parameters_res_{spec['res']}.spice",
              f"continuous/parameters_cap_{spec['cap']}.spice",
              "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_bjt.spice", "continuous/models_diodes.spice",
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
-             f"corners/{spec['process']}.spice", f"rescap/{rescap}.spice"]
+             f"corners/{spec['process']}.spice", f"corners/{spec['process']}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {kit / name}" for name in files]
     lines += [f".temp {spec['temp']}", f".param vdd={spec['vdd']}"]

@@ -13,7 +13,7 @@ follows VIN as a unity-gain buffer and drives a shared 2 pF bias line. A
 cross-coupled adaptive-biasing cell (after Kurkure and Dutta, "A Novel
 Adaptive Biasing Scheme for CMOS Op-Amps", Section II) adds current to the
 tail and both folding sources in proportion to the follower's input error, so
-a 0.4 V step on the line settles to 1% in about 135 ns while the tail rests
+a 0.4 V step on the line settles to 1% in about 135 ns at typical while the tail rests
 at 4 uA.
 
 ## 1. Block diagram
@@ -64,14 +64,14 @@ tt.
 
 | Figure | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Fast rise, 0.8 to 1.2 V, 1% | 250 ns | 134.6 ns | tt | schematic |
-| Fast fall, 1.2 to 0.8 V, 1% | 250 ns | 134.1 ns | tt | schematic |
-| Fast rise, all corners | 250 ns | 134.6 ns | tt | schematic |
-| Fast fall, all corners | 250 ns | 237.4 ns | slow | schematic |
-| Fast rise and fall, 5 mismatch samples | 250 ns | 159.3 / 169.5 ns | tt | schematic |
-| Overshoot, fast / low-power | 5% | 1.6% / 0.002% | fast / slow | schematic |
-| Phase margin, fast / low-power | 60 deg min | 81.1 / 81.9 deg | fast / slow | schematic |
-| Low-power rise / fall (printed) | none | 199.0 / 313.9 ns | slow | schematic |
+| Fast rise, 0.8 to 1.2 V, 1% | 250 ns | 135.2 ns | tt | schematic |
+| Fast fall, 1.2 to 0.8 V, 1% | 250 ns | 135.4 ns | tt | schematic |
+| Fast rise, all corners | 250 ns | 135.2 ns | tt | schematic |
+| Fast fall, all corners | 250 ns | 238.4 ns | slow | schematic |
+| Fast rise and fall, 5 mismatch samples | 250 ns | 159.8 / 170.5 ns | tt | schematic |
+| Overshoot, fast / low-power | 5% | 2.2% / 0.002% | fast / slow | schematic |
+| Phase margin, fast / low-power | 60 deg min | 81.8 / 81.9 deg | fast / slow | schematic |
+| Low-power rise / fall (printed) | none | 198.2 / 314.6 ns | slow | schematic |
 | Tail at VSSL, 0.8 / 1.0 / 1.2 V in | 3.8 to 4.2 uA | 3.87 to 4.09 uA | tt | schematic |
 | Total quiescent current | 50 uA | 34.1 uA | tt | schematic |
 | Trimmed output error, worse output | +-3% | -0.88% | slow, 1.62 V | schematic |
@@ -82,9 +82,10 @@ tt.
 | Largest trim step | 2% | 1.60% | fast | schematic |
 | Largest trim step, 10 mismatch samples | 2% | 1.56% | tt | schematic |
 | Smallest trim step, nominal / 10 samples | above 0 | 1.24% / 1.22% | slow / tt | schematic |
-| Start-up after 1.62 V, later output | 20 us | 6.9 us | slow, 1 us ramp | schematic |
+| Start-up after 1.62 V, later output | 20 us | 6.9 us | slow, 1 ms ramp | schematic |
+| Gate load on SENSE, loop broken (printed by stab) | none | 104 fF | all | schematic |
 | Offset, 3 sigma of 30 samples (stretch) | 15 mV | 7.8 mV | tt | schematic |
-| Noise at 100 kHz (stretch, from .noise) | 100 nV/rtHz | 76.6 nV/rtHz | fast | schematic |
+| Noise at 100 kHz (stretch, from .noise) | 100 nV/rtHz | 77.8 nV/rtHz | fast | schematic |
 | Model against transistors | 15% | not built | | |
 
 The adaptive cell's boost curve at tt, from `make boost`, is shown in
