@@ -35,24 +35,7 @@ at 4 uA.
         ^ VIN (via 10 kohm)      ^ SENSE (tied to VLINE)
 ```
 
-## 2. Ports
-
-The top cell is `kb_top` in `cells/kb_top.spice`. Its ports are listed below.
-
-| Port | Direction | Function |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V for the reference, trim array and output mirrors |
-| VDDL | supply | line driver supply, same voltage as VDD |
-| VSS | ground | common ground and the only substrate tie |
-| VSSL | ground | return of the tail and boost sinks only |
-| T4..T0 | input, static | trim code, code 16 is the untrimmed default |
-| MODE | input, static | 1 selects fast boost, 0 the low-power ratio (a quarter) |
-| VIN | input | level to buffer, 0.8 to 1.2 V, from up to 10 kohm |
-| SENSE | input | follower feedback, tied to VLINE |
-| VLINE | output | bias line, 2 pF |
-| IOUT1, IOUT2 | output | 5.0 uA sourced into diode-connected NMOS loads, 0.3 to 1.2 V |
-
-## 3. Results
+## 2. Results
 
 The figures below come from the run `signoff run signoff/korebias.toml` of
 this revision, on the schematic with junction areas and estimated wire loads.
@@ -91,7 +74,7 @@ tt.
 The adaptive cell's boost curve at tt, from `make boost`, is shown in
 `doc/boost.png` (schematic). Its table is printed by the same command.
 
-## 4. Use
+## 3. Use
 
 Two commands cover the normal work. The first sets up the Python packages and
 runs the settle bench at tt, printing the settling times.
@@ -110,6 +93,23 @@ make test
 whole sign-off. `.ci/run` installs the Python packages in a private
 environment, runs the tests, runs `signoff run` on every configuration in
 `signoff/` and prints the open items.
+
+## 4. Ports
+
+The top cell is `kb_top` in `cells/kb_top.spice`. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V for the reference, trim array and output mirrors |
+| VDDL | supply | line driver supply, same voltage as VDD |
+| VSS | ground | common ground and the only substrate tie |
+| VSSL | ground | return of the tail and boost sinks only |
+| T4..T0 | input, static | trim code, code 16 is the untrimmed default |
+| MODE | input, static | 1 selects fast boost, 0 the low-power ratio (a quarter) |
+| VIN | input | level to buffer, 0.8 to 1.2 V, from up to 10 kohm |
+| SENSE | input | follower feedback, tied to VLINE |
+| VLINE | output | bias line, 2 pF |
+| IOUT1, IOUT2 | output | 5.0 uA sourced into diode-connected NMOS loads, 0.3 to 1.2 V |
 
 ## 5. Tools
 
