@@ -135,8 +135,8 @@ and the stacks drew 1 to 2.3 uA. The shunt is a regular-VT device.
 3.6 Little headroom at 0.8 V in
 -------------------------------
 At 0.8 V in the chain V1 - Vgs(top) - Vgs(replica) leaves the replica
-references at 0 V, and their shunts work in triode (-27 mV margin at tt,
--301 mV at slow in the settle and stab benches of the signoff run). A smaller
+references at 0 V, and their shunts work in triode (-28 mV margin at tt,
+-335 mV at slow in the stab bench of the signoff run). A smaller
 or wider replica fixed the DC point but slowed the boost onset, so it was not
 kept. The settle rows still hold at every corner, and the margin is listed
 as open.
