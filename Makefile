@@ -5,8 +5,9 @@ CONFIG ?= signoff/korebias.toml
 BENCH  ?= settle
 CORNER ?= tt
 PYTHON ?= python3
+CORES  ?= 4
 
-.PHONY: sim boost signoff test setup
+.PHONY: sim boost crossings signoff test setup
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,6 +17,9 @@ sim:
 
 boost:
 	$(PYTHON) tools/boost.py --corner $(CORNER)
+
+crossings:
+	$(PYTHON) tools/crossings.py -j $(CORES)
 
 signoff:
 	signoff run $(CONFIG)

@@ -317,6 +317,8 @@ def main(argv):
                 print(f"{mode}_rise_ns = {figures['rise']:.2f}")
                 print(f"{mode}_fall_ns = {figures['fall']:.2f}")
                 print(f"{mode}_overshoot_pct = {figures['overshoot']:.3f}")
+                if mode == "fast":
+                    print(f"fast_settle_ns = {worst([figures['rise'], figures['fall']]):.2f}")
         elif argv[1] == "startup":
             t_start, notes = startup_figures(folder)
             for note in notes:

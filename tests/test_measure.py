@@ -143,6 +143,20 @@ def test_bad_wrdata_fails(cases, name):
         measure.read_wrdata(cases / name)
 
 
+@pytest.mark.parametrize("tau_rise, tau_fall", [(30e-9, 45e-9), (45e-9, 30e-9)])
+def test_settle_command_prints_the_slower_fast_step(cases, tmp_path, monkeypatch, capsys, tau_rise, tau_fall):
+    write_wrdata(tmp_path / "settle_fast.dat", record(tau_rise, tau_fall))
+    write_wrdata(tmp_path / "settle_lp.dat", record(60e-9, 60e-9))
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_fast.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "settle"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    slower = max(tau_rise, tau_fall) * LN100 * 1e9
+    assert float(printed["fast_settle_ns"]) == pytest.approx(slower, rel=3e-3)
+    assert float(printed["fast_settle_ns"]) == pytest.approx(max(float(printed["fast_rise_ns"]),
+                                                                 float(printed["fast_fall_ns"])))
+
+
 def test_settle_command_fails_without_records(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure", "settle"]) == 1
