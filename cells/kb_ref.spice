@@ -9,26 +9,26 @@
 * ------------------------------------------------------------------------------
 
 * nmos pair 1:8
-XN1   unit_drain VBN   VSS        VSS sky130_fd_pr__nfet_01v8 w=20   l=2   nf=4  ad=5.8    as=5.8    pd=42.32 ps=42.32 $ unit, the diode that the OTA tail copies
-XN2   wide_drain VBN   degen      VSS sky130_fd_pr__nfet_01v8 w=160  l=2   nf=32 ad=46.4   as=46.4   pd=338.6 ps=338.6 $ 8 x the unit fingers
-XR0   degen      VSS   VSS            sky130_fd_pr__res_high_po_0p35 l=34.5                                        $ 35 kohm, 2.0 uA at tt
+XN1   unit_drain VBN   VSS        VSS sky130_fd_pr__nfet_01v8 w=144  l=2   nf=18 ad=41.76  as=41.76  pd=298.44 ps=298.44 $ unit, IC 0.1, 288 um2 for the pair's offset
+XN2   wide_drain VBN   degen      VSS sky130_fd_pr__nfet_01v8 w=1152 l=2   nf=144 ad=334.08 as=334.08 pd=2387.5 ps=2387.5 $ 8 x the unit fingers
+XR0   degen      VSS   VSS            sky130_fd_pr__res_high_po_2p85 l=292                                        $ 34 kohm, UT ln 8 at 2.0 uA
 
-* The unit runs in moderate inversion at 2.0 uA, so the drop on XR0 is 71 mV
-* rather than UT ln 8 = 54 mV. XR0 is sized from simulation for that reason.
+* XR0 is 2.85 um wide because the kit's ss and ff corners move the poly width
+* by 11 nm, which shifts a 0.35 um resistor by 3.3% and this one by 0.4%.
 
 * nmos cascodes
 * XN1 takes its gate from above XN3, so its drain sits near 0.2 V like the
 * cascoded tail copies in the OTA.
-XN3   VBN        VBNC  unit_drain VSS sky130_fd_pr__nfet_01v8 w=20   l=1   nf=4  ad=5.8    as=5.8    pd=42.32 ps=42.32 $ weak inversion, low VGS
-XN4   VBP        VBNC  wide_drain VSS sky130_fd_pr__nfet_01v8 w=20   l=1   nf=4  ad=5.8    as=5.8    pd=42.32 ps=42.32 $ as XN3
+XN3   VBN        VBNC  unit_drain VSS sky130_fd_pr__nfet_01v8 w=8    l=2   nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ high VGS, pair drains near 0.2 V
+XN4   VBP        VBNC  wide_drain VSS sky130_fd_pr__nfet_01v8 w=8    l=2   nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ as XN3
 
 * pmos mirror
-XP1   pdrain_a   VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=12   l=2   nf=6  ad=3.48   as=3.48   pd=27.48 ps=27.48 $ moderate inversion, six fingers so copies ratio by finger
-XP2   pdrain_b   VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=12   l=2   nf=6  ad=3.48   as=3.48   pd=27.48 ps=27.48 $ as XP1
+XP1   pdrain_a   VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=32   l=16  nf=8  ad=9.28   as=9.28   pd=68.64  ps=68.64  $ long L, low gm/I and 512 um2 for matching
+XP2   pdrain_b   VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=32   l=16  nf=8  ad=9.28   as=9.28   pd=68.64  ps=68.64  $ as XP1, the diode that kb_trim copies
 
 * pmos cascodes
-XP3   VBN        VBPC  pdrain_a   VDD sky130_fd_pr__pfet_01v8 w=12   l=0.5 nf=6  ad=3.48   as=3.48   pd=27.48 ps=27.48 $ weak inversion, low VSG
-XP4   VBP        VBPC  pdrain_b   VDD sky130_fd_pr__pfet_01v8 w=12   l=0.5 nf=6  ad=3.48   as=3.48   pd=27.48 ps=27.48 $ as XP3
+XP3   VBN        VBPC  pdrain_a   VDD sky130_fd_pr__pfet_01v8 w=12   l=0.5 nf=6  ad=3.48   as=3.48   pd=27.48  ps=27.48  $ weak inversion, low VSG
+XP4   VBP        VBPC  pdrain_b   VDD sky130_fd_pr__pfet_01v8 w=12   l=0.5 nf=6  ad=3.48   as=3.48   pd=27.48  ps=27.48  $ as XP3
 
 * ------------------------------------------------------------------------------
 * cascode bias
@@ -39,10 +39,10 @@ XP4   VBP        VBPC  pdrain_b   VDD sky130_fd_pr__pfet_01v8 w=12   l=0.5 nf=6 
 
 * nmos cascode gate
 XRN   VDD        VBNC  VSS            sky130_fd_pr__res_high_po_0p35 l=2500                                        $ 2.5 Mohm, 0.4 uA
-XNB   VBNC       VBNC  VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5  l=8   nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ VBN + 0.24 V
+XNB   VBNC       VBNC  VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5  l=8   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ VBN + 0.3 V
 
 * pmos cascode gate
-XPB   VBPC       VBPC  VDD        VDD sky130_fd_pr__pfet_01v8 w=1    l=6   nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror drains 0.23 V below VDD
+XPB   VBPC       VBPC  VDD        VDD sky130_fd_pr__pfet_01v8 w=1    l=10  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ mirror drains 0.3 V below VDD
 XRP   VBPC       VSS   VSS            sky130_fd_pr__res_high_po_0p35 l=1500                                        $ 1.5 Mohm, 0.4 uA
 
 * ------------------------------------------------------------------------------
@@ -53,11 +53,11 @@ XRP   VBPC       VSS   VSS            sky130_fd_pr__res_high_po_0p35 l=1500     
 * VBN can sit high with the cascodes off while nothing flows.
 
 * core current sense
-XPS   sense      VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=2    l=2   nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ one finger, I0 / 6
-XNS   sense      VBNC  VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 0.17 uA pull-down, half the sense copy
+XPS   sense      VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=4    l=16  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ one mirror finger, I0 / 8
+XNS   sense      VBNC  VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ 0.17 uA pull-down, below the sense copy
 
 * injector
-XPI   VBN        sense VDD        VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4   nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 2.8 uA into the core while sense is low
+XPI   VBN        sense VDD        VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4   nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 2.8 uA into the core while sense is low
 
 * ------------------------------------------------------------------------------
 * wire loads

@@ -9,14 +9,14 @@
 * ------------------------------------------------------------------------------
 
 * pmos copies of I0
-XP1   copy_drain   VBP          VDD          VDD sky130_fd_pr__pfet_01v8 w=10  l=2    nf=5  ad=2.9    as=2.9    pd=22.9   ps=22.9   $ 5 of the 6 reference fingers, 1.67 uA for 24 units
-XP2   array_gate   VBPC         copy_drain   VDD sky130_fd_pr__pfet_01v8 w=10  l=0.5  nf=5  ad=2.9    as=2.9    pd=22.9   ps=22.9   $ as the reference cascode
-XP3   bias_drain   VBP          VDD          VDD sky130_fd_pr__pfet_01v8 w=2   l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one finger, 0.33 uA
+XP1   copy_drain   VBP          VDD          VDD sky130_fd_pr__pfet_01v8 w=32  l=16   nf=8  ad=9.28   as=9.28   pd=68.64  ps=68.64  $ the reference diode's twin, I0 for 28 units
+XP2   array_gate   VBPC         copy_drain   VDD sky130_fd_pr__pfet_01v8 w=12  l=0.5  nf=6  ad=3.48   as=3.48   pd=27.48  ps=27.48  $ as the reference cascode
+XP3   bias_drain   VBP          VDD          VDD sky130_fd_pr__pfet_01v8 w=4   l=16   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ one finger, 0.25 uA
 XP4   cascode_gate VBPC         bias_drain   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as the reference cascode
 
 * array diode
-XND   diode_drain  array_gate   VSS          VSS sky130_fd_pr__nfet_01v8 w=168 l=5    nf=24 ad=48.72  as=48.72  pd=349.9  ps=349.9  $ 24 units
-XNDC  array_gate   cascode_gate diode_drain  VSS sky130_fd_pr__nfet_01v8 w=168 l=0.5  nf=24 ad=48.72  as=48.72  pd=349.9  ps=349.9  $ 24 cascode units, diode drain as the array drains
+XND   diode_drain  array_gate   VSS          VSS sky130_fd_pr__nfet_01v8 w=196 l=5    nf=28 ad=56.84  as=56.84  pd=408.24 ps=408.24 $ 28 units
+XNDC  array_gate   cascode_gate diode_drain  VSS sky130_fd_pr__nfet_01v8 w=196 l=0.5  nf=28 ad=56.84  as=56.84  pd=408.24 ps=408.24 $ 28 cascode units, diode drain as the array drains
 
 * array cascode gate
 XNB   cascode_gate cascode_gate VSS          VSS sky130_fd_pr__nfet_01v8 w=2   l=8    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ array drains 0.15 to 0.21 V over corners
