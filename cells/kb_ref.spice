@@ -19,8 +19,8 @@ XR0   degen      VSS   VSS            sky130_fd_pr__res_high_po_2p85 l=292      
 * nmos cascodes
 * XN1 takes its gate from above XN3, so its drain sits near 0.2 V like the
 * cascoded tail copies in the OTA.
-XN3   VBN        VBNC  unit_drain VSS sky130_fd_pr__nfet_01v8 w=8    l=2   nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ high VGS, pair drains near 0.2 V
-XN4   VBP        VBNC  wide_drain VSS sky130_fd_pr__nfet_01v8 w=8    l=2   nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ as XN3
+XN3   VBN        VBNC  unit_drain VSS sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=11.6   as=11.6   pd=84.64  ps=84.64  $ weak inversion, pair drains near 0.22 V
+XN4   VBP        VBNC  wide_drain VSS sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=11.6   as=11.6   pd=84.64  ps=84.64  $ as XN3
 
 * pmos mirror
 XP1   pdrain_a   VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=32   l=16  nf=8  ad=9.28   as=9.28   pd=68.64  ps=68.64  $ long L, low gm/I and 512 um2 for matching
@@ -57,7 +57,7 @@ XPS   sense      VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=4    l=16  nf=1 
 XNS   sense      VBNC  VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ 0.17 uA pull-down, below the sense copy
 
 * injector
-XPI   VBN        sense VDD        VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4   nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ 2.8 uA into the core while sense is low
+XPI   VBN        sense VDD        VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ strong, so the core slews VBP down fast
 
 * ------------------------------------------------------------------------------
 * wire loads

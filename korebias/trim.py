@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 TARGET_UA = 5.0
-FIXED_UNITS = 56
+FIXED_UNITS = 56                # nf of the fixed leg XNF in kb_trim
 DEFAULT_CODE = 16
 CODES = range(0, 32)
 PLAUSIBLE_UA = (1.0, 20.0)   # outside this the reading is in the wrong unit
