@@ -13,7 +13,7 @@ Xinn       fold_n  INN     TAIL    VSS   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0
 * tail sink
 * The tail has no cascode because TAIL falls to about 0.3 V at 0.8 V in (ss, 0 C),
 * too little for two devices in saturation.
-Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=248  l=2    nf=31 ad=71.92 as=71.92 pd=513.98 ps=513.98 $ 3.6 uA static, centres the tail with the rest boost
+Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=261  l=2    nf=33 ad=75.69 as=75.69 pd=541.14 ps=541.14 $ 3.6 uA static, centres the tail with the rest boost
 
 * folding sources
 Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ 9 units, 4.5 uA, area for offset
@@ -38,13 +38,13 @@ Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=1
 * folding source replica
 * The copy is 5.3 um wide rather than one 5 um unit to make up for its low Vds
 * under the cascode, so the folding sources reach 4.5 uA.
-Xrep_sink  rep_mid VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=37   l=2    nf=5  ad=10.73 as=10.73 pd=76.9  ps=76.9   $ 0.5 uA from VBN
+Xrep_sink  rep_mid VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=40   l=2    nf=5  ad=11.6  as=11.6  pd=82.9  ps=82.9   $ 0.5 uA from VBN
 Xrep_ncas  pbias   VBNC    rep_mid VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=2    nf=1  ad=1.54  as=1.54  pd=11.18 ps=11.18
 Xrep_pcas  pbias   pcas    replica VDDL  sky130_fd_pr__pfet_01v8      w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ density of Xcascode_p
 Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=5    l=4    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one folding source unit
 
 * cascode gate
-Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=2    nf=2  ad=4.35  as=4.35  pd=31.16 ps=31.16  $ 0.22 uA
+Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=16.4 l=2    nf=2  ad=4.756 as=4.756 pd=33.96 ps=33.96  $ 0.22 uA
 Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1    l=15   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ folding nodes 0.25 V below VDDL
 
 * ---- wire loads --------------------------------------------------------------

@@ -9,16 +9,20 @@
 * ------------------------------------------------------------------------------
 
 * nmos pair 1:8
-XN1   unit_drain VBN   VSS        VSS sky130_fd_pr__nfet_01v8 w=144  l=2   nf=18 ad=41.76  as=41.76  pd=298.44 ps=298.44 $ unit, IC 0.1, 288 um2 for the pair's offset
+XN1   unit_drain VBN   VSS        VSS sky130_fd_pr__nfet_01v8 w=144  l=2   nf=18 ad=41.76  as=41.76  pd=298.44 ps=298.44 $ unit, IC 0.05, 288 um2 for the pair's offset
 XN2   wide_drain VBN   degen      VSS sky130_fd_pr__nfet_01v8 w=1152 l=2   nf=144 ad=334.08 as=334.08 pd=2387.5 ps=2387.5 $ 8 x the unit fingers
-XR0   degen      VSS   VSS            sky130_fd_pr__res_high_po_2p85 l=292                                        $ 34 kohm, UT ln 8 at 2.0 uA
+XR0   degen      VSS   VSS            sky130_fd_pr__res_high_po_2p85 l=292                                        $ 33.5 kohm, 1.97 uA at tt
 
 * XR0 is 2.85 um wide because the kit's ss and ff corners move the poly width
 * by 11 nm, which shifts a 0.35 um resistor by 3.3% and this one by 0.4%.
+* The drop on XR0 is about 66 mV rather than UT ln 8 = 54 mV, because the
+* model's subthreshold slope factor (1.45) exceeds its body factor (1.25).
+* XR0 is sized from simulation for that reason.
 
 * nmos cascodes
-* XN1 takes its gate from above XN3, so its drain sits near 0.2 V like the
-* cascoded tail copies in the OTA.
+* XN1 takes its gate from above XN3. Both pair drains sit near 0.22 V, because
+* XN2's source is 66 mV up and a weak-inversion drain within 4 UT of its source
+* makes I0 follow the supply.
 XN3   VBN        VBNC  unit_drain VSS sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=11.6   as=11.6   pd=84.64  ps=84.64  $ weak inversion, pair drains near 0.22 V
 XN4   VBP        VBNC  wide_drain VSS sky130_fd_pr__nfet_01v8 w=40   l=1   nf=8  ad=11.6   as=11.6   pd=84.64  ps=84.64  $ as XN3
 
@@ -57,7 +61,7 @@ XPS   sense      VBP   VDD        VDD sky130_fd_pr__pfet_01v8 w=4    l=16  nf=1 
 XNS   sense      VBNC  VSS        VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ 0.17 uA pull-down, below the sense copy
 
 * injector
-XPI   VBN        sense VDD        VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ strong, so the core slews VBP down fast
+XPI   VBN        sense VDD        VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ strong, VBP slews only with the core current
 
 * ------------------------------------------------------------------------------
 * wire loads
