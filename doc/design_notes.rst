@@ -50,6 +50,51 @@ mirror kept only 55 mV at slow (cascode bias diode l=4, now l=6).
 With trapezoidal integration the output current rang by about 1% at every
 time step, half the start-up band. The start-up bench uses Gear integration.
 
+1.6 MOS corner shift was the resistor's
+---------------------------------------
+At a fixed passive corner the reset-code output moved +3.8% at ss and -3.8%
+at ff, but only -0.7% at sf and +0.7% at fs. The core current carried all of
+it, while the trim copy, the array and the output mirror held their ratios
+within 0.25%. R = V(R) / I0 moved -3.2% at ss and +3.5% at ff. The kit's ss
+and ff parameter files shift the poly width by 5.5 nm a side, and the
+res_high_po model follows it, so a 0.35 um resistor moves 3.3% with the MOS
+corner. The core resistor is now res_high_po_2p85 (about 0.4%), and the unit
+was moved into weak inversion. The MOS corners now move the output -0.52% to
++0.50% at nominal passives (corners tt, ss, ff, sf and fs at 27 C and
+1.80 V, ``signoff sim`` of a scratch configuration with those corners).
+
+1.7 Core current followed the supply
+------------------------------------
+After the unit moved into weak inversion, IOUT changed 1.2% from 1.62 to
+1.98 V. The wide device's drain sat only 75 to 110 mV above its source, and a
+weak-inversion drain within 4 UT of the source changes the current with the
+drain voltage. XN3 and XN4 were widened (w=40 l=1), which raises both pair
+drains to 0.21 to 0.26 V. The change is now 0.28 to 0.35% at the five CI
+corners (trim bench, 27 C).
+
+1.8 Slow start with a large mirror
+----------------------------------
+The PMOS mirror grew to 512 um2 a device for matching, about 1700 um2 of
+long-L gate on VBP, and the start-up took 8.5 to 11.6 us because the core
+current alone pulls VBP down. The injector is now w=1 l=0.5, and the start-up
+takes 7.38 us at slow (startup bench, 1 ms ramp, the worst of five corners).
+
+1.9 Tail copies sized to a label
+--------------------------------
+When the OTA's VBN copies were rescaled to the new unit, they were first sized
+for the 3.6 uA written beside the tail, and the tail row fell to 3.66 uA at
+0.8 V in. The old tail had run at 3.79 uA. The copies now match the measured
+currents (3.79, 0.54 and 0.24 uA at tt).
+
+1.10 Drop on R above UT ln 8
+----------------------------
+The drop on the core resistor is about 66 mV, not 54 mV, even in weak
+inversion, because the model's subthreshold slope factor (about 1.44) exceeds
+its body factor (about 1.25). R was sized from simulation (33.5 kohm for
+1.97 uA at tt). The unit's inversion coefficient is 0.043 to 0.057 from the
+specific current that the slope of sqrt(Id) against Vgs gives, and 0.126 from
+the ratio of gm/Id at 1.97 uA to its value at 1.97 nA.
+
 2. Line driver OTA
 ==================
 
