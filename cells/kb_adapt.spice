@@ -4,84 +4,67 @@
 .subckt kb_adapt VDDL VSSL VSS V1 V2 MODE TAIL BOOSTP
 
 * ------------------------------------------------------------------------------
-* Cross-coupled stacks
+* Replica followers and sensing devices
 * ------------------------------------------------------------------------------
-XM1   VDDL   V1     MIDA   VSS  sky130_fd_pr__nfet_01v8_lvt w=16  l=0.3  nf=8 ad=4.64  as=4.64  pd=36.6 ps=36.6 $ wide follower, low Vgs for 0.8 V in
-XM2   MIDA   V2     FOOT   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak bottom, 1:32 to top, rectifies
-XM3   VDDL   V2     MIDB   VSS  sky130_fd_pr__nfet_01v8_lvt w=16  l=0.3  nf=8 ad=4.64  as=4.64  pd=36.6 ps=36.6 $ mirror of M1
-XM4   MIDB   V1     FOOT   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of M2
-
-* feet follow the lower input
-* The series pair makes FOOT track min(V1, V2), and the shunt pulls FOOT down
-* fast when V1 falls, so the falling side's midpoint no longer waits on the
-* rest current.
-XMQ1  FOOTCTL V1    FOOTQ  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the stack bottoms
-XMQ2  FOOTQ  V2     FOOT   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the stack bottoms
-XMPF  FOOTCTL PBIAS VDDL   VDDL sky130_fd_pr__pfet_01v8     w=1   l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ one unit of PBIAS, 70 nA
-* Keep this shunt regular-Vt. With an lvt shunt FOOTCTL could not rise above
-* FOOT at 1.2 V in, the pair went triode and the stacks drew 1 to 2 uA.
-XMSF  FOOT   FOOTCTL VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Vgs above FOOT at 1.2 V in
+* Each sensing device sits on a follower of the opposite input, so its Vgs is
+* the follower's Vgs plus the error. This keeps one lvt Vgs below the input.
+XRA   VDDL   V1     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 8 sensing units
+XM6   BOOSTP V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V2 > V1
+XRB   VDDL   V2     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ twin of XRA
+XM5   BOOSTP V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V1 > V2
 
 * ------------------------------------------------------------------------------
-* Sensing and replica references
+* Follower sinks
 * ------------------------------------------------------------------------------
-* M5 sits on the reference that follows MIDB and M6 on the one that follows
-* MIDA, so each sees the midpoint difference and the rest current is a copy
-* of the replica current at every input level.
-XM5   BOOSTP MIDA   REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.45 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ rest Is about 1/4 of replica
-XM6   BOOSTP MIDB   REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.45 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ same as M5
-
-* side A reference
-XMRA  REFCTLA MIDA  REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.45 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ replica of M6, same L
-XMSA  REFA   REFCTLA VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.18 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ short shunt, sinks the peak Is
-XMPXA REFCTLA PBIAS VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=2    nf=2 ad=0.58  as=0.58  pd=5.16 ps=5.16 $ two units, 140 nA sets slew of REFCTLA
-
-* side B reference
-XMRB  REFCTLB MIDB  REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.45 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ replica of M5, same L
-XMSB  REFB   REFCTLB VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.18 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ short shunt, sinks the peak Is
-XMPXB REFCTLB PBIAS VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=2    nf=2 ad=0.58  as=0.58  pd=5.16 ps=5.16 $ two units, 140 nA
+* A fixed sink alone would cap the sensing current at the follower bias. Each
+* follower therefore also sinks a copy of the sampled current, a little more
+* than one to one, so the follower keeps its own bias while the sensing device
+* conducts. A ratio below one would cap the boost near Ir / (1 - ratio).
+XSIA  REFA   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ two bias units, about 0.3 uA
+XSIB  REFB   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twin of XSIA
+XSCA  REFA   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ 1.2 x sampled current, Vdsat under 0.25 V at peak
+XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ twin of XSCA
 
 * ------------------------------------------------------------------------------
-* Sampling diode and mode leg
+* Sampling diode and mode legs
 * ------------------------------------------------------------------------------
-XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sampling unit, OTA legs are 5 units
-XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8   w=6   l=0.5  nf=3 ad=1.74  as=1.74  pd=13.7 ps=13.7 $ three units, outputs drop to 1/4
-* The switch sits on the source side because BOOSTP falls below |VT| at high
-* boost, which would starve a drain-side PMOS switch.
-XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=4   l=0.15 nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ on when MODE low, <25 mV drop
+* The sampling PMOS are lvt because a regular PMOS diode sits below the
+* sensing devices' sources at 1.2 V in, 1.62 V, ss and 0 C.
+XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sampling unit, W/L for Vsg at ff rest
+XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ three units, outputs drop to 1/4
+* One switch serves both mode legs, so the follower sinks keep their full copy
+* in low-power mode while every boost output drops to a quarter.
+XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on when MODE low, long L for off leakage at ff
+
+* ------------------------------------------------------------------------------
+* Copy for the follower sinks
+* ------------------------------------------------------------------------------
+XM8C  NCOMP  BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
+XM8CL NCOMP  BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ copy of XM7L
+XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.3 l=0.5  nf=2 ad=0.96  as=0.96  pd=7.76 ps=7.76 $ diode, sinks copy 4 / 3.3
 
 * ------------------------------------------------------------------------------
 * Tail boost sink
 * ------------------------------------------------------------------------------
-XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of M7
+XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
 XM9   NMIRROR NMIRROR VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, returns on VSS
-XM10  TAIL   NMIRROR VSSL  VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x Is, Vdsat 0.26 V at 150 uA
+XM10  TAIL   NMIRROR VSSL  VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x sampled current, Vdsat 0.26 V at 150 uA
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* The 7 Mohm string sets about 0.16 uA. It feeds an NMOS diode and reaches
-* the fast nodes only through mirrors, because its own capacitance would
-* slow REFCTLA and REFCTLB.
 XR1   VDDL   RES1   VSS         sky130_fd_pr__res_high_po_0p35 l=2000
 XR2   RES1   RES2   VSS         sky130_fd_pr__res_high_po_0p35 l=2000
 XR3   RES2   RES3   VSS         sky130_fd_pr__res_high_po_0p35 l=2000
 XR4   RES3   NBIAS  VSS         sky130_fd_pr__res_high_po_0p35 l=2000
-XMD   NBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=2    nf=4 ad=1.16  as=1.16  pd=10.3 ps=10.3 $ four units
-XMC   PBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1   l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ one unit, 70 nA
-XMPD  PBIAS  PBIAS  VDDL   VDDL sky130_fd_pr__pfet_01v8     w=1   l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ PMOS unit
+XMD   NBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1   l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ one bias unit, 0.16 uA
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cw_mida    MIDA    VSS 2f  $ wire estimate
-Cw_midb    MIDB    VSS 2f  $ wire estimate
-Cw_foot    FOOT    VSS 3f  $ wire estimate
-Cw_footctl FOOTCTL VSS 2f  $ wire estimate
 Cw_refa    REFA    VSS 3f  $ wire estimate
 Cw_refb    REFB    VSS 3f  $ wire estimate
-Cw_refctla REFCTLA VSS 2f  $ wire estimate
-Cw_refctlb REFCTLB VSS 2f  $ wire estimate
+Cw_ncomp   NCOMP   VSS 3f  $ wire estimate
 Cw_boostp  BOOSTP  VSS 10f $ wire estimate, runs to the OTA legs
 Cw_nmirror NMIRROR VSS 3f  $ wire estimate
 

@@ -14,6 +14,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -23,22 +24,37 @@ sys.path.insert(0, str(ROOT))
 
 from korebias.measure import read_wrdata, column  # noqa: E402
 
-CORNERS = {
-    "tt":   {"process": "tt", "res": "nom",  "cap": "nom",  "vdd": 1.80, "temp": 27},
-    "slow": {"process": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 0},
-    "fast": {"process": "ff", "res": "low",  "cap": "low",  "vdd": 1.98, "temp": 105},
-}
+CONFIG = ROOT / "signoff" / "korebias.toml"
 LEVELS = (0.8, 1.0, 1.2)
+LINE_RANGE = (0.8, 1.2)
 TAIL_DROP = 0.3          # follower pair's common source below V1
 LEG_DRAIN = 0.9          # OTA folding node level
 TABLE_VD = (-0.4, -0.3, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
+CHECK_VD = (0.15, 0.25, 0.4)
+COLLAPSE_UA = (4.0, 1.0)  # boost levels at which the step's lag is taken
+
+
+def read_corners(path=CONFIG):
+    """Corners of the sign-off configuration and the files that it includes."""
+    text = tomllib.loads(Path(path).read_text())
+    corners = {}
+    if "include" in text:
+        corners.update(read_corners(ROOT / text["include"]))
+    for entry in text.get("corner", []):
+        corners[entry["name"]] = {
+            "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"],
+            "res": entry.get("res", "nom"), "cap": entry.get("cap", "nom")}
+    return corners
+
+
+CORNERS = read_corners()
 
 
 def header(corner):
     spec = CORNERS[corner]
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
-              "low": "res_low__cap_low"}[spec["res"]]
+    rescap = "res_{}__cap_{}".format(*("typical" if spec[key] == "nom" else spec[key]
+                                       for key in ("res", "cap")))
     # the same model files, in the same order, as the sign-off runs use
     files = [f"continuous/parameters_fet_{spec['process']}.spice",
              f"continuous/parameters_res_{spec['res']}.spice",
@@ -64,8 +80,8 @@ Vssl vssl 0 0
 xa vddl vssl 0 v1 v2 mode tail boostp kb_adapt
 
 * OTA boost legs, drains held at the folding node level
-xleg1 leg1 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
-xleg2 leg2 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xleg1 leg1 boostp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.75 nf=5 ad=0.725 as=0.725 pd=6.45 ps=6.45
+xleg2 leg2 boostp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.75 nf=5 ad=0.725 as=0.725 pd=6.45 ps=6.45
 Vleg1 leg1 0 {LEG_DRAIN}
 Vleg2 leg2 0 {LEG_DRAIN}
 """
@@ -126,11 +142,32 @@ def run(folder, name, text):
         sys.exit(f"ngspice failed on {folder / name}")
 
 
+def in_line_range(level, vd):
+    line = level - vd
+    return (line >= LINE_RANGE[0] - 1e-9) & (line <= LINE_RANGE[1] + 1e-9)
+
+
+def crossing(time, value, level, start):
+    """First time after start at which value falls through level, or None."""
+    after = np.nonzero((time >= start) & (value < level))[0]
+    if len(after) == 0:
+        return None
+    index = after[0]
+    if index == 0 or time[index - 1] < start:
+        return time[index]
+    share = (value[index - 1] - level) / (value[index - 1] - value[index])
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--plot", default=str(ROOT / "doc" / "boost.png"))
+    parser.add_argument("--plot", default=None,
+                        help="plot file; doc/boost.png at tt, none elsewhere unless given")
     arguments = parser.parse_args()
+    plot = arguments.plot
+    if plot is None and arguments.corner == "tt":
+        plot = str(ROOT / "doc" / "boost.png")
 
     folder = ROOT / "build" / "boost" / arguments.corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -143,25 +180,59 @@ def main():
         for level in LEVELS:
             data = read_wrdata(folder / f"sweep_{mode}_{level:.1f}.dat")
             curves[mode, level] = (column(data, "v-sweep"), column(data, "boost"))
-    print(f"boost into the tail sink (uA) at {arguments.corner}; Vd = V1 - V2")
-    print("mode level " + " ".join(f"{vd:>6.2f}" for vd in TABLE_VD))
+    print(f"boost into the tail sink (uA) at {arguments.corner}; Vd = V1 - V2, "
+          f"* where the line would leave {LINE_RANGE[0]} to {LINE_RANGE[1]} V")
+    print("mode level " + " ".join(f"{vd:>7.2f}" for vd in TABLE_VD))
     for (mode, level), (vd, boost) in curves.items():
         values = np.interp(TABLE_VD, vd, boost) * 1e6
-        print(f"{mode:<4} {level:5.1f} " + " ".join(f"{v:6.2f}" for v in values))
+        marks = ["" if in_line_range(level, x) else "*" for x in TABLE_VD]
+        print(f"{mode:<4} {level:5.1f} " + " ".join(f"{v:6.2f}{m:1}" for v, m in zip(values, marks)))
 
-    # step onset and decay
+    # least boost at each error inside the line range
+    print("least boost (uA) at |Vd| inside the line range, and peak")
+    print("mode level " + " ".join(f"{x:>6.2f}" for x in CHECK_VD) + "   peak")
+    for (mode, level), (vd, boost) in curves.items():
+        cells = []
+        for x in CHECK_VD:
+            sides = [np.interp(sign * x, vd, boost) * 1e6 for sign in (-1, 1)
+                     if in_line_range(level, sign * x)]
+            cells.append(f"{min(sides):6.2f}" if sides else f"{'-':>6}")
+        inside = in_line_range(level, vd)
+        print(f"{mode:<4} {level:5.1f} " + " ".join(cells) + f" {boost[inside].max() * 1e6:6.1f}")
+
+    # step onset and collapse
     step = read_wrdata(folder / "step.dat")
     time = column(step, "time")
     boost = column(step, "boost")
+    error = np.abs(column(step, "v(v1)") - column(step, "v(v2)"))
     rest = np.interp(90e-9, time, boost)
-    for label, start, end in (("rise", 100e-9, 1.1e-6), ("fall", 1.1e-6, 2e-6)):
+    for label, start, end, level in (("rise", 100e-9, 1.1e-6, 1.2), ("fall", 1.1e-6, 2e-6, 0.8)):
         window = (time >= start) & (time <= end)
         peak = boost[window].max()
         onset = time[window][np.argmax(boost[window] > rest + 0.5 * (peak - rest))] - start
         print(f"step {label}: rest {rest * 1e6:.2f} uA, peak {peak * 1e6:.1f} uA, "
               f"half of peak after {onset * 1e9:.1f} ns")
+        # lag of the collapse behind the static curve at the step's final level
+        vd, static = curves["fast", level]
+        side = vd >= 0 if label == "rise" else vd <= 0
+        order = np.argsort(np.abs(vd[side]))
+        magnitude, curve = np.abs(vd[side])[order], static[side][order]
+        t_peak = time[window][np.argmax(boost[window])]
+        for target in COLLAPSE_UA:
+            if curve.max() < target * 1e-6:
+                continue
+            vd_target = magnitude[np.argmax(curve >= target * 1e-6)]
+            t_error = crossing(time, error, vd_target, t_peak)
+            t_boost = crossing(time, boost, target * 1e-6, t_peak)
+            if t_error is None or t_boost is None:
+                print(f"step {label}: no crossing of {target:g} uA")
+                continue
+            print(f"step {label}: error closes to {vd_target * 1e3:.0f} mV "
+                  f"(static boost {target:g} uA) at {(t_error - start) * 1e9:.1f} ns, "
+                  f"boost below {target:g} uA at {(t_boost - start) * 1e9:.1f} ns, "
+                  f"collapse lag {(t_boost - t_error) * 1e9:.1f} ns")
 
-    if arguments.plot:
+    if plot:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
@@ -169,9 +240,7 @@ def main():
         for (mode, level), (vd, boost) in curves.items():
             if mode == "lp" and level != 1.0:
                 continue
-            # only where the line (V2) stays inside its 0.8 to 1.2 V range
-            line = level - vd
-            inside = (line >= 0.8 - 1e-9) & (line <= 1.2 + 1e-9)
+            inside = in_line_range(level, vd)
             style = "-" if mode == "fast" else "--"
             axes.semilogy(vd[inside], np.clip(boost[inside], 1e-9, None) * 1e6, style,
                           label=f"{mode}, V1 = {level:.1f} V")
@@ -181,8 +250,8 @@ def main():
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=8)
         figure.tight_layout()
-        figure.savefig(arguments.plot)
-        print(f"plot: {arguments.plot}")
+        figure.savefig(plot)
+        print(f"plot: {plot}")
 
 
 if __name__ == "__main__":
