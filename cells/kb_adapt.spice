@@ -13,6 +13,13 @@ XM6   BOOSTP V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad
 XRB   VDDL   V2     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ twin of XRA
 XM5   BOOSTP V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V1 > V2
 
+* follower kick
+* Each follower source is coupled to its own gate. A falling V1 then drags
+* REFA down at once, and REFB rides on the slow line while the rising step's
+* sensing current surges, so the boost starts before the sink copy catches up.
+XCKA  V1     REFA               sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, five times the node
+XCKB  REFB   VSS                sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ twin of XCKA
+
 * ------------------------------------------------------------------------------
 * Follower sinks
 * ------------------------------------------------------------------------------
@@ -20,8 +27,8 @@ XM5   BOOSTP V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad
 * follower therefore also sinks a copy of the sampled current, a little more
 * than one to one, so the follower keeps its own bias while the sensing device
 * conducts. A ratio below one would cap the boost near Ir / (1 - ratio).
-XSIA  REFA   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ two bias units, about 0.3 uA
-XSIB  REFB   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twin of XSIA
+XSIA  REFA   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75 l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ two bias units, about 0.3 uA
+XSIB  REFB   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75 l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twin of XSIA
 XSCA  REFA   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ 1.2 x sampled current, Vdsat under 0.25 V at peak
 XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ twin of XSCA
 
@@ -41,7 +48,7 @@ XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad
 * ------------------------------------------------------------------------------
 XM8C  NCOMP  BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
 XM8CL NCOMP  BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ copy of XM7L
-XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=3.3 l=0.5  nf=2 ad=0.96  as=0.96  pd=7.76 ps=7.76 $ diode, sinks copy 4 / 3.3
+XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.96  as=0.96  pd=7.76 ps=7.76 $ diode, sinks copy 4 / 3.3
 
 * ------------------------------------------------------------------------------
 * Tail boost sink

@@ -135,6 +135,8 @@ wrdata step.dat v(v1) v(v2) boost
 
 
 def run(folder, name, text):
+    # the start-up lines of the sign-off runs; without them nf and binning differ
+    (folder / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     (folder / name).write_text(text)
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     (folder / (name + ".log")).write_text(done.stdout + done.stderr)
