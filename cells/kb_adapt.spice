@@ -10,8 +10,10 @@
 * the follower's Vgs plus the error. This keeps one lvt Vgs below the input.
 XRA   VDDL   V1     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 8 sensing units
 XM6   BOOSTP V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V2 > V1
+XM6C  COMPP  V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin for the sink copy
 XRB   VDDL   V2     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ twin of XRA
 XM5   BOOSTP V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V1 > V2
+XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin for the sink copy
 
 * follower kick
 * Each follower source is coupled to its own gate. A falling V1 then drags
@@ -27,8 +29,8 @@ XCKB  REFB   VSS                sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ twin of XCK
 * follower therefore also sinks a copy of the sampled current, a little more
 * than one to one, so the follower keeps its own bias while the sensing device
 * conducts. A ratio below one would cap the boost near Ir / (1 - ratio).
-XSIA  REFA   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75 l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ two bias units, about 0.3 uA
-XSIB  REFB   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75 l=2    nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twin of XSIA
+XSIA  REFA   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=2     nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ two bias units, about 0.3 uA
+XSIB  REFB   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=2     nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twin of XSIA
 XSCA  REFA   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ 1.2 x sampled current, Vdsat under 0.25 V at peak
 XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ twin of XSCA
 
@@ -37,8 +39,8 @@ XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad
 * ------------------------------------------------------------------------------
 * The sampling PMOS are lvt because a regular PMOS diode sits below the
 * sensing devices' sources at 1.2 V in, 1.62 V, ss and 0 C.
-XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sampling unit, W/L for Vsg at ff rest
-XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ three units, outputs drop to 1/4
+XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sampling unit, W/L for Vsg at ff rest
+XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=3   l=1.5  nf=3 ad=0.87  as=0.87  pd=7.74 ps=7.74 $ three units, outputs drop to 1/4
 * One switch serves both mode legs, so the follower sinks keep their full copy
 * in low-power mode while every boost output drops to a quarter.
 XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on when MODE low, long L for off leakage at ff
@@ -46,14 +48,14 @@ XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad
 * ------------------------------------------------------------------------------
 * Copy for the follower sinks
 * ------------------------------------------------------------------------------
-XM8C  NCOMP  BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
-XM8CL NCOMP  BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ copy of XM7L
-XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.96  as=0.96  pd=7.76 ps=7.76 $ diode, sinks copy 4 / 3.3
+XMPC  COMPP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ small diode, fast loop
+XM8C  NCOMP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=2   l=1.5  nf=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 2 x, counts the output twins too
+XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, sinks copy 2 x
 
 * ------------------------------------------------------------------------------
 * Tail boost sink
 * ------------------------------------------------------------------------------
-XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
+XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of XM7
 XM9   NMIRROR NMIRROR VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, returns on VSS
 XM10  TAIL   NMIRROR VSSL  VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x sampled current, Vdsat 0.26 V at 150 uA
 
@@ -71,6 +73,7 @@ XMD   NBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1   l=2    nf=1 ad
 * ------------------------------------------------------------------------------
 Cw_refa    REFA    VSS 3f  $ wire estimate
 Cw_refb    REFB    VSS 3f  $ wire estimate
+Cw_compp   COMPP   VSS 2f  $ wire estimate
 Cw_ncomp   NCOMP   VSS 3f  $ wire estimate
 Cw_boostp  BOOSTP  VSS 10f $ wire estimate, runs to the OTA legs
 Cw_nmirror NMIRROR VSS 3f  $ wire estimate
