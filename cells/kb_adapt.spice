@@ -39,8 +39,8 @@ XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad
 * ------------------------------------------------------------------------------
 * The sampling PMOS are lvt because a regular PMOS diode sits below the
 * sensing devices' sources at 1.2 V in, 1.62 V, ss and 0 C.
-XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sampling unit, W/L for Vsg at ff rest
-XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=3   l=1.5  nf=3 ad=0.87  as=0.87  pd=7.74 ps=7.74 $ three units, outputs drop to 1/4
+XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sampling unit, W/L for Vsg at ff rest
+XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ three units, outputs drop to 1/4
 * One switch serves both mode legs, so the follower sinks keep their full copy
 * in low-power mode while every boost output drops to a quarter.
 XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on when MODE low, long L for off leakage at ff
@@ -55,7 +55,7 @@ XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad
 * ------------------------------------------------------------------------------
 * Tail boost sink
 * ------------------------------------------------------------------------------
-XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ copy of XM7
+XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
 XM9   NMIRROR NMIRROR VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, returns on VSS
 XM10  TAIL   NMIRROR VSSL  VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x sampled current, Vdsat 0.26 V at 150 uA
 
