@@ -5,6 +5,7 @@ CONFIG ?= signoff/korebias.toml
 BENCH  ?= settle
 CORNER ?= tt
 PYTHON ?= python3
+BOOST_CORNERS ?= tt slow fast cross_hot cross_cold
 
 .PHONY: sim boost signoff test setup
 
@@ -14,8 +15,11 @@ setup:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every CI corner unless CORNER is given on the command line
 boost:
-	$(PYTHON) tools/boost.py --corner $(CORNER)
+	@for corner in $(if $(filter command line,$(origin CORNER)),$(CORNER),$(BOOST_CORNERS)); do \
+		$(PYTHON) tools/boost.py --corner $$corner || exit 1; \
+	done
 
 signoff:
 	signoff run $(CONFIG)

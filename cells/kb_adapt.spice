@@ -4,60 +4,62 @@
 .subckt kb_adapt VDDL VSSL VSS V1 V2 MODE TAIL BOOSTP
 
 * ------------------------------------------------------------------------------
-* Replica followers and sensing devices
+* Followers and sensing devices
 * ------------------------------------------------------------------------------
 * Each sensing device sits on a follower of the opposite input, so its Vgs is
-* the follower's Vgs plus the error. This keeps one lvt Vgs below the input.
-XRA   VDDL   V1     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 8 sensing units
+* the follower's Vgs plus the error and the chain holds one lvt Vgs below the
+* input. XM5C and XM6C feed the sink copy, XM5 and XM6 the boost outputs.
+XRA   VDDL   V1     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 8 sensing units, same L
 XM6   BOOSTP V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V2 > V1
-XM6C  COMPP  V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin for the sink copy
+XM6C  COMPP  V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin of XM6
 XRB   VDDL   V2     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ twin of XRA
 XM5   BOOSTP V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V1 > V2
-XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin for the sink copy
+XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin of XM5
 
 * follower kick
-* Each follower source is coupled to its own gate. A falling V1 then drags
-* REFA down at once, and REFB rides on the slow line while the rising step's
-* sensing current surges, so the boost starts before the sink copy catches up.
-XCKA  V1     REFA               sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, five times the node
-XCKB  REFB   VSS                sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ twin of XCKA
+* REFA is coupled to V1, so a falling input drags it down at once rather than
+* at the sink current. REFB sits on a capacitor to VSS, which holds it while
+* the rising step's sensing current surges ahead of the sink copy. Coupling
+* REFB to the line instead pushed the line back during the falling step.
+XCKA  V1     REFA               sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, about five times the node
+XCKB  REFB   VSS                sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as XCKA
 
 * ------------------------------------------------------------------------------
 * Follower sinks
 * ------------------------------------------------------------------------------
-* A fixed sink alone would cap the sensing current at the follower bias. Each
-* follower therefore also sinks a copy of the sampled current, a little more
-* than one to one, so the follower keeps its own bias while the sensing device
-* conducts. A ratio below one would cap the boost near Ir / (1 - ratio).
-XSIA  REFA   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=2     nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ two bias units, about 0.3 uA
-XSIB  REFB   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=2     nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twin of XSIA
-XSCA  REFA   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ 1.2 x sampled current, Vdsat under 0.25 V at peak
+* A fixed sink would cap the sensing current near the follower bias. Each
+* follower also sinks twice the sensed current, so the sensing devices can
+* draw any current and the onset regenerates. A copy below one to one would
+* cap the boost, and above about 2.5 the rest state runs away.
+XSIA  REFA   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=2    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a bias unit, 80 nA
+XSIB  REFB   NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5 l=2    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of XSIA
+XSCA  REFA   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ 2 x XMNC, Vdsat under 0.25 V at peak
 XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad=1.16  as=1.16  pd=9.16 ps=9.16 $ twin of XSCA
 
 * ------------------------------------------------------------------------------
-* Sampling diode and mode legs
+* Sink copy
 * ------------------------------------------------------------------------------
-* The sampling PMOS are lvt because a regular PMOS diode sits below the
-* sensing devices' sources at 1.2 V in, 1.62 V, ss and 0 C.
-XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sampling unit, W/L for Vsg at ff rest
-XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5  nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ three units, outputs drop to 1/4
-* One switch serves both mode legs, so the follower sinks keep their full copy
-* in low-power mode while every boost output drops to a quarter.
-XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on when MODE low, long L for off leakage at ff
+* The copy has its own small diode, because through BOOSTP and its legs it
+* lagged by tens of ns and the onset lagged with it.
+XMPC  COMPP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long L, DIBL raised the copy 1.5-fold at rest
+XM8C  NCOMP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=2   l=1.5  nf=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 2 x, counts XM5 and XM6 too
+XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sink diode
 
 * ------------------------------------------------------------------------------
-* Copy for the follower sinks
+* Sampling diode and mode leg
 * ------------------------------------------------------------------------------
-XMPC  COMPP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ small diode, fast loop
-XM8C  NCOMP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=2   l=1.5  nf=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 2 x, counts the output twins too
-XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, sinks copy 2 x
+* The sampling PMOS are lvt because a regular PMOS diode sits below the
+* followers' sources at 1.2 V in, 1.62 V, ss and 0 C.
+XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sampling unit, W/L 1/3 keeps Vsg at ff rest
+XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ three units, outputs drop to 1/4
+XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on when MODE low
 
 * ------------------------------------------------------------------------------
 * Tail boost sink
 * ------------------------------------------------------------------------------
 XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
 XM9   NMIRROR NMIRROR VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, returns on VSS
-XM10  TAIL   NMIRROR VSSL  VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x sampled current, Vdsat 0.26 V at 150 uA
+XM10  TAIL   NMIRROR VSSL  VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x, Vdsat 0.26 V at 150 uA
 
 * ------------------------------------------------------------------------------
 * Bias

@@ -20,8 +20,8 @@ Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4
 Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ twin of Xsource_p
 
 * boost legs
-Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1.5  nf=5  ad=0.725 as=0.725 pd=6.45  ps=6.45   $ 5 sampling units, 1.25 x tail boost
-Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1.5  nf=5  ad=0.725 as=0.725 pd=6.45  ps=6.45   $ 5 sampling units, 1.25 x tail boost
+Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1.5  nf=5  ad=0.725 as=0.725 pd=6.45  ps=6.45   $ 5 sampling units, lvt like XM7, about the tail boost
+Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1.5  nf=5  ad=0.725 as=0.725 pd=6.45  ps=6.45   $ twin of Xboost_p
 
 * pmos cascodes
 Xcascode_p mirror  pcas    fold_p  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz
@@ -45,7 +45,7 @@ Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=5    l=4
 
 * cascode gate
 Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=2.5  l=2    nf=1  ad=0.73  as=0.73  pd=5.58  ps=5.58   $ half unit, 0.22 uA
-Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1.5  l=15   nf=1  ad=0.44  as=0.44  pd=3.58  ps=3.58   $ folding nodes 0.25 V below VDDL
+Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1.5  l=15   nf=1  ad=0.44  as=0.44  pd=3.58  ps=3.58   $ splits 0.42 V between folding source and cascode at 1.2 V out
 
 * ---- wire loads --------------------------------------------------------------
 

@@ -7,7 +7,9 @@
 The cell is swept against Vd = V1 - V2 with V1 held at each rest level, TAIL
 held where the follower's input pair would hold it, and both OTA boost legs
 emulated at BOOSTP. The boost is the current that the cell sinks from TAIL.
-A second run steps V1 by 0.4 V with V2 following through a 36 ns lag.
+A second run steps V1 by 0.4 V with V2 following through a 36 ns lag. The
+collapse lag is the time by which the step's boost falls through a level
+after the error has fallen to the Vd where the static curve gives that level.
 """
 
 import argparse
@@ -214,12 +216,21 @@ def main():
         onset = time[window][np.argmax(boost[window] > rest + 0.5 * (peak - rest))] - start
         print(f"step {label}: rest {rest * 1e6:.2f} uA, peak {peak * 1e6:.1f} uA, "
               f"half of peak after {onset * 1e9:.1f} ns")
+        t_peak = time[window][np.argmax(boost[window])]
+
+        # boost left when the error enters the 1% settling band
+        t_band = crossing(time, error, 0.004, start + 1e-9)
+        t_rest = crossing(time, boost, 2 * rest, t_peak)
+        if t_band is not None and t_rest is not None:
+            print(f"step {label}: error within 4 mV at {(t_band - start) * 1e9:.1f} ns with "
+                  f"{np.interp(t_band, time, boost) * 1e6:.2f} uA boost, boost below twice its rest "
+                  f"at {(t_rest - start) * 1e9:.1f} ns")
+
         # lag of the collapse behind the static curve at the step's final level
         vd, static = curves["fast", level]
         side = vd >= 0 if label == "rise" else vd <= 0
         order = np.argsort(np.abs(vd[side]))
         magnitude, curve = np.abs(vd[side])[order], static[side][order]
-        t_peak = time[window][np.argmax(boost[window])]
         for target in COLLAPSE_UA:
             if curve.max() < target * 1e-6:
                 continue
