@@ -10,10 +10,10 @@
 * the follower's Vgs plus the error and the chain holds one lvt Vgs below the
 * input. XM5C and XM6C feed the sink copy, XM5 and XM6 the boost outputs.
 XRA   VDDL   V1     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 8 sensing units, same L
-XM6   BOOSTP V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V2 > V1
+XM6   SENSEP V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V2 > V1
 XM6C  COMPP  V2     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin of XM6
 XRB   VDDL   V2     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ twin of XRA
-XM5   BOOSTP V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V1 > V2
+XM5   SENSEP V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ sensing unit, boost when V1 > V2
 XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twin of XM5
 
 * follower kick
@@ -39,27 +39,27 @@ XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad
 * ------------------------------------------------------------------------------
 * Sink copy
 * ------------------------------------------------------------------------------
-* The copy has its own small diode, because through BOOSTP and its legs it
-* lagged by tens of ns and the onset lagged with it.
-XMPC  COMPP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=1   l=1.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long L, DIBL raised the copy 1.5-fold at rest
-XM8C  NCOMP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=2   l=1.5  nf=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 2 x, counts XM5 and XM6 too
+* The sensing diodes are short regular PMOS. At 1.62 V, ss and 0 C a long
+* PMOS diode sits below the followers' sources at 1.2 V in.
+XMPC  COMPP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8     w=8   l=0.25 nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ sensing unit, W/L 32 for headroom
+XM8C  NCOMP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8     w=16  l=0.25 nf=4 ad=4.64  as=4.64  pd=36.6 ps=36.6 $ 2 x, counts XM5 and XM6 too
 XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sink diode
 
 * ------------------------------------------------------------------------------
 * Sampling diode and mode leg
 * ------------------------------------------------------------------------------
-* The sampling PMOS are lvt because a regular PMOS diode sits below the
-* followers' sources at 1.2 V in, 1.62 V, ss and 0 C.
-XM7   BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sampling unit, W/L 1/3 keeps Vsg at ff rest
-XM7L  BOOSTP BOOSTP LOWPOWER VDDL sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1.5 nf=3 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ three units, outputs drop to 1/4
-XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on when MODE low
+XM7   SENSEP SENSEP VDDL   VDDL sky130_fd_pr__pfet_01v8     w=8   l=0.25 nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ same unit as XMPC
+XM7L  SENSEP SENSEP LOWPOWER VDDL sky130_fd_pr__pfet_01v8   w=24  l=0.25 nf=6 ad=6.96  as=6.96  pd=54.9 ps=54.9 $ three units, outputs drop to 1/4
+XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=4   l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ on when MODE low
+XM8   NOUT   SENSEP VDDL   VDDL sky130_fd_pr__pfet_01v8     w=8   l=0.25 nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ copy of XM7
 
 * ------------------------------------------------------------------------------
-* Tail boost sink
+* Boost outputs
 * ------------------------------------------------------------------------------
-XM8   NMIRROR BOOSTP VDDL  VDDL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XM7
-XM9   NMIRROR NMIRROR VSS  VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, returns on VSS
-XM10  TAIL   NMIRROR VSSL  VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x, Vdsat 0.26 V at 150 uA
+XM9   NOUT   NOUT   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, returns on VSS
+XM10  TAIL   NOUT   VSSL   VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x, Vdsat 0.26 V at 150 uA
+XMB   BOOSTP NOUT   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of XM9 into the leg diode
+XMBD  BOOSTP BOOSTP VDDL   VDDL sky130_fd_pr__pfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ leg unit, OTA legs are 5 units
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -77,7 +77,8 @@ Cw_refa    REFA    VSS 3f  $ wire estimate
 Cw_refb    REFB    VSS 3f  $ wire estimate
 Cw_compp   COMPP   VSS 2f  $ wire estimate
 Cw_ncomp   NCOMP   VSS 3f  $ wire estimate
+Cw_sensep  SENSEP  VSS 3f  $ wire estimate
+Cw_nout    NOUT    VSS 5f  $ wire estimate
 Cw_boostp  BOOSTP  VSS 10f $ wire estimate, runs to the OTA legs
-Cw_nmirror NMIRROR VSS 3f  $ wire estimate
 
 .ends kb_adapt

@@ -82,8 +82,8 @@ Vssl vssl 0 0
 xa vddl vssl 0 v1 v2 mode tail boostp kb_adapt
 
 * OTA boost legs, drains held at the folding node level
-xleg1 leg1 boostp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 nf=5 ad=0.725 as=0.725 pd=6.45 ps=6.45
-xleg2 leg2 boostp vddl vddl sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1.5 nf=5 ad=0.725 as=0.725 pd=6.45 ps=6.45
+xleg1 leg1 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xleg2 leg2 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 Vleg1 leg1 0 {LEG_DRAIN}
 Vleg2 leg2 0 {LEG_DRAIN}
 """
