@@ -5,9 +5,10 @@ CONFIG ?= signoff/korebias.toml
 BENCH  ?= settle
 CORNER ?= tt
 PYTHON ?= python3
+CORES  ?= 4
 BOOST_CORNERS ?= tt slow fast cross_hot cross_cold
 
-.PHONY: sim boost signoff test setup
+.PHONY: sim boost crossings signoff test setup
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,6 +21,9 @@ boost:
 	@for corner in $(if $(filter command line,$(origin CORNER)),$(CORNER),$(BOOST_CORNERS)); do \
 		$(PYTHON) tools/boost.py --corner $$corner || exit 1; \
 	done
+
+crossings:
+	$(PYTHON) tools/crossings.py -j $(CORES)
 
 signoff:
 	signoff run $(CONFIG)
