@@ -39,8 +39,10 @@ XSCB  REFB   NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4   l=0.5  nf=2 ad
 * ------------------------------------------------------------------------------
 * Sink copy
 * ------------------------------------------------------------------------------
-* The sensing diodes are short regular PMOS. At 1.62 V, ss and 0 C a long
-* PMOS diode sits below the followers' sources at 1.2 V in.
+* The copy has its own diode, because through the output diode it lagged by
+* tens of ns and the onset lagged with it. The sensing diodes are short, wide
+* regular PMOS, because at 1.62 V, ss and 0 C a long one sits below the
+* followers' sources at 1.2 V in.
 XMPC  COMPP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8     w=8   l=0.25 nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ sensing unit, W/L 32 for headroom
 XM8C  NCOMP  COMPP  VDDL   VDDL sky130_fd_pr__pfet_01v8     w=16  l=0.25 nf=4 ad=4.64  as=4.64  pd=36.6 ps=36.6 $ 2 x, counts XM5 and XM6 too
 XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ sink diode
@@ -56,6 +58,8 @@ XM8   NOUT   SENSEP VDDL   VDDL sky130_fd_pr__pfet_01v8     w=8   l=0.25 nf=2 ad
 * ------------------------------------------------------------------------------
 * Boost outputs
 * ------------------------------------------------------------------------------
+* The OTA legs hang on their own diode behind an NMOS copy. Short legs on the
+* sensing diode itself varied with the folding node voltage and overshot.
 XM9   NOUT   NOUT   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ diode, returns on VSS
 XM10  TAIL   NOUT   VSSL   VSS  sky130_fd_pr__nfet_01v8     w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 4 x, Vdsat 0.26 V at 150 uA
 XMB   BOOSTP NOUT   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ copy of XM9 into the leg diode

@@ -20,18 +20,18 @@ Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4
 Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ twin of Xsource_p
 
 * boost legs
-Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9   $ 5 leg units, 1.25 x tail boost
-Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9   $ twin of Xboost_p
+Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ 5 sampling units, about the tail boost
+Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ twin of Xboost_p
 
 * pmos cascodes
 Xcascode_p mirror  pcas    fold_p  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz
 Xcascode_n OUT     pcas    fold_n  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz
 
 * nmos mirror, low-voltage cascode
-Xmcas_p    mirror  VBNC    mid_p   VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74
-Xmcas_n    OUT     VBNC    mid_n   VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74
-Xmirror_p  mid_p   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74  $ area for 1/f noise, pole still 10 x unity gain
-Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74  $ twin of Xmirror_p
+Xmcas_p    mirror  VBNC    mid_p   VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16
+Xmcas_n    OUT     VBNC    mid_n   VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16
+Xmirror_p  mid_p   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16       $ W/L 10, gate small enough to recover from the falling slew
+Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16       $ twin of Xmirror_p
 
 * ---- bias --------------------------------------------------------------------
 
