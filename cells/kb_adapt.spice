@@ -20,9 +20,10 @@ XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad
 * REFA is coupled to V1, so a falling input drags it down at once rather than
 * at the sink current. REFB sits on a capacitor to VSS, which holds it while
 * the rising step's sensing current surges ahead of the sink copy. Coupling
-* REFB to the line instead pushed the line back during the falling step.
-XCKA  V1     REFA               sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, about five times the node
-XCKB  REFB   VSS                sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as XCKA
+* REFB to the line instead pushed the line back during the falling step. Both
+* are lvt gate capacitors, whose channel is at least weakly inverted there.
+XCKA  REFA   V1     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=5   l=5    nf=1 ad=1.45  as=1.45  pd=10.6 ps=10.6 $ 25 um2, gate on V1 at one Vgs above REFA
+XCKB  VSS    REFB   VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=5   l=5    nf=1 ad=1.45  as=1.45  pd=10.6 ps=10.6 $ same size as XCKA
 
 * ------------------------------------------------------------------------------
 * Follower sinks
