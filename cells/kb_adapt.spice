@@ -20,10 +20,11 @@ XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad
 * REFA is coupled to V1, so a falling input drags it down at once rather than
 * at the sink current. REFB sits on a capacitor to VSS, which holds it while
 * the rising step's sensing current surges ahead of the sink copy. Coupling
-* REFB to the line instead pushed the line back during the falling step. Both
-* are lvt gate capacitors, whose channel is at least weakly inverted there.
-XCKA  REFA   V1     REFA   VSS  sky130_fd_pr__nfet_01v8_lvt w=5   l=5    nf=1 ad=1.45  as=1.45  pd=10.6 ps=10.6 $ 25 um2, gate on V1 at one Vgs above REFA
-XCKB  VSS    REFB   VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=5   l=5    nf=1 ad=1.45  as=1.45  pd=10.6 ps=10.6 $ same size as XCKA
+* REFB to the line instead pushed the line back during the falling step.
+* XCKA is a PMOS in its own well on REFA, accumulated because V1 stays one
+* Vgs above REFA. An NMOS gate there sat near threshold and kicked weakly.
+XCKA  REFA   V1     REFA   REFA sky130_fd_pr__pfet_01v8     w=4   l=3    nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ 12 um2, about 100 fF
+XCKB  VDDL   REFB   VDDL   VDDL sky130_fd_pr__pfet_01v8     w=4   l=3    nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ same size, inverted at 0.8 V in
 
 * ------------------------------------------------------------------------------
 * Follower sinks
