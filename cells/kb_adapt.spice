@@ -18,7 +18,7 @@ XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad
 
 * follower kick
 * REFA is coupled to V1, so a falling input drags it down at once rather than
-* at the sink current. REFB sits on a capacitor to VSS, which holds it while
+* at the sink current. REFB sits on a capacitor to VDDL, which holds it while
 * the rising step's sensing current surges ahead of the sink copy. Coupling
 * REFB to the line instead pushed the line back during the falling step.
 * XCKA is a PMOS in its own well on REFA, accumulated because V1 stays one

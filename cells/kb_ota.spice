@@ -29,7 +29,7 @@ Xcascode_n OUT     pcas    fold_n  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0
 
 * nmos mirror, low-voltage cascode
 Xmcas_p    mirror  VBNC    mid_p   VSS   sky130_fd_pr__nfet_01v8      w=20   l=1    nf=4  ad=5.8   as=5.8   pd=42.3  ps=42.3        $ W/L 20, keeps the mirror's margin at 1.62 V, ff and 105 C
-Xmcas_n    OUT     VBNC    mid_n   VSS   sky130_fd_pr__nfet_01v8      w=20   l=1    nf=4  ad=5.8   as=5.8   pd=42.3  ps=42.3 
+Xmcas_n    OUT     VBNC    mid_n   VSS   sky130_fd_pr__nfet_01v8      w=20   l=1    nf=4  ad=5.8   as=5.8   pd=42.3  ps=42.3        $ twin of Xmcas_p
 Xmirror_p  mid_p   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16       $ W/L 10, gate small enough to recover from the falling slew
 Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16       $ twin of Xmirror_p
 
