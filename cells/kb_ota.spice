@@ -16,8 +16,8 @@ Xinn       fold_n  INN     TAIL    VSS   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0
 Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=261  l=2    nf=33 ad=75.69 as=75.69 pd=541.14 ps=541.14 $ 3.6 uA static, centres the tail with the rest boost
 
 * folding sources
-Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ 9 units, 4.5 uA, area for offset
-Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ twin of Xsource_p
+Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=35   l=4    nf=7  ad=10.15 as=10.15 pd=74.03 ps=74.03  $ 7 units, 3.4 uA, area for offset
+Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=35   l=4    nf=7  ad=10.15 as=10.15 pd=74.03 ps=74.03  $ twin of Xsource_p
 
 * boost legs
 Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ 5 sampling units, about the tail boost
