@@ -45,7 +45,7 @@ Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=5    l=4
 
 * cascode gate
 Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=16.4 l=2    nf=2  ad=4.756 as=4.756 pd=33.96 ps=33.96  $ 0.22 uA
-Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1.3  l=15   nf=1  ad=0.38  as=0.38  pd=3.18  ps=3.18   $ splits 0.42 V between folding source and cascode at 1.2 V out
+Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1.7  l=15   nf=1  ad=0.49  as=0.49  pd=3.98  ps=3.98   $ splits 0.42 V between folding source and cascode at 1.2 V out
 
 * ---- wire loads --------------------------------------------------------------
 
