@@ -6,6 +6,7 @@ BENCH  ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 CORES  ?= 4
+BOOST_CORNERS ?= tt slow fast cross_hot cross_cold
 
 .PHONY: sim boost crossings signoff test setup
 
@@ -15,8 +16,11 @@ setup:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every CI corner unless CORNER is given on the command line
 boost:
-	$(PYTHON) tools/boost.py --corner $(CORNER)
+	@for corner in $(if $(filter command line,$(origin CORNER)),$(CORNER),$(BOOST_CORNERS)); do \
+		$(PYTHON) tools/boost.py --corner $$corner || exit 1; \
+	done
 
 crossings:
 	$(PYTHON) tools/crossings.py -j $(CORES)

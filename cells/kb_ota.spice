@@ -16,22 +16,22 @@ Xinn       fold_n  INN     TAIL    VSS   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0
 Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=261  l=2    nf=33 ad=75.69 as=75.69 pd=541.14 ps=541.14 $ 3.6 uA static, centres the tail with the rest boost
 
 * folding sources
-Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ 9 units, 4.5 uA, area for offset
-Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=45   l=4    nf=9  ad=13.05 as=13.05 pd=95.22 ps=95.22  $ twin of Xsource_p
+Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=35   l=4    nf=7  ad=10.15 as=10.15 pd=74.03 ps=74.03  $ 7 units, 3.4 uA, area for offset
+Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=35   l=4    nf=7  ad=10.15 as=10.15 pd=74.03 ps=74.03  $ twin of Xsource_p
 
 * boost legs
-Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9   $ 5 sampling units, 1.25 x tail boost
-Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9   $ 5 sampling units, 1.25 x tail boost
+Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ 5 sampling units, about the tail boost
+Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ twin of Xboost_p
 
 * pmos cascodes
 Xcascode_p mirror  pcas    fold_p  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz
 Xcascode_n OUT     pcas    fold_n  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz
 
 * nmos mirror, low-voltage cascode
-Xmcas_p    mirror  VBNC    mid_p   VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74
-Xmcas_n    OUT     VBNC    mid_n   VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74
-Xmirror_p  mid_p   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74  $ area for 1/f noise, pole still 10 x unity gain
-Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=15   l=1.5  nf=3  ad=4.35  as=4.35  pd=31.74 ps=31.74  $ twin of Xmirror_p
+Xmcas_p    mirror  VBNC    mid_p   VSS   sky130_fd_pr__nfet_01v8      w=20   l=1    nf=4  ad=5.8   as=5.8   pd=42.3  ps=42.3        $ W/L 20, keeps the mirror's margin at 1.62 V, ff and 105 C
+Xmcas_n    OUT     VBNC    mid_n   VSS   sky130_fd_pr__nfet_01v8      w=20   l=1    nf=4  ad=5.8   as=5.8   pd=42.3  ps=42.3        $ twin of Xmcas_p
+Xmirror_p  mid_p   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16       $ W/L 10, gate small enough to recover from the falling slew
+Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16       $ twin of Xmirror_p
 
 * ---- bias --------------------------------------------------------------------
 
@@ -45,7 +45,7 @@ Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=5    l=4
 
 * cascode gate
 Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=16.4 l=2    nf=2  ad=4.756 as=4.756 pd=33.96 ps=33.96  $ 0.22 uA
-Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1    l=15   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ folding nodes 0.25 V below VDDL
+Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1.7  l=15   nf=1  ad=0.49  as=0.49  pd=3.98  ps=3.98   $ splits 0.42 V between folding source and cascode at 1.2 V out
 
 * ---- wire loads --------------------------------------------------------------
 
