@@ -13,7 +13,7 @@ Xinn       fold_n  INN     TAIL    VSS   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0
 * tail sink
 * The tail has no cascode because TAIL falls to about 0.3 V at 0.8 V in (ss, 0 C),
 * too little for two devices in saturation.
-Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=261  l=2    nf=33 ad=75.69 as=75.69 pd=541.14 ps=541.14 $ 3.6 uA static, centres the tail with the rest boost
+Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=261  l=2    nf=33 ad=75.69 as=75.69 pd=541.14 ps=541.14 $ 3.8 uA static, the rest boost brings it to 4 uA
 
 * folding sources
 Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=35   l=4    nf=7  ad=10.15 as=10.15 pd=74.03 ps=74.03  $ 7 units, 3.4 uA, area for offset

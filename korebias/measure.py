@@ -243,8 +243,6 @@ def startup_figures(folder):
 EXEMPT = [
     (r"^m\.xt\.xtr\.xs\d\.", "trim series switch, in triode when on"),
     (r"^m\.xt\.xr\.xps\.", "start-up sense copy, pulled to VDD once running"),
-    (r"^m\.xt\.xc\.xa\.xm[24]\.", "adaptive cell stack bottom, in triode at rest"),
-    (r"^m\.xt\.xc\.xa\.xmq2\.", "lower device of the foot's series pair"),
     (r"^m\.xt\.xc\.xa\.xmsw\.", "mode switch, in triode when on"),
 ]
 
