@@ -6,9 +6,10 @@ BENCH  ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 CORES  ?= 4
+PYTHON_EXE ?= /opt/eda/bin/python3
 BOOST_CORNERS ?= tt slow fast cross_hot cross_cold
 
-.PHONY: sim boost crossings signoff test setup
+.PHONY: sim boost crossings signoff test setup layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,6 +28,12 @@ crossings:
 
 signoff:
 	signoff run $(CONFIG)
+
+layout:
+	$(PYTHON_EXE) layout/kb_core.py
+
+layout-png:
+	$(PYTHON_EXE) layout/kb_core.py --png doc/kb_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -76,15 +76,4 @@ XR3   RES2   RES3   VSS         sky130_fd_pr__res_high_po_0p35 l=2000
 XR4   RES3   NBIAS  VSS         sky130_fd_pr__res_high_po_0p35 l=2000
 XMD   NBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1   l=2    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ one bias unit, 0.16 uA
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_refa    REFA    VSS 3f  $ wire estimate
-Cw_refb    REFB    VSS 3f  $ wire estimate
-Cw_compp   COMPP   VSS 2f  $ wire estimate
-Cw_ncomp   NCOMP   VSS 3f  $ wire estimate
-Cw_sensep  SENSEP  VSS 3f  $ wire estimate
-Cw_nout    NOUT    VSS 5f  $ wire estimate
-Cw_boostp  BOOSTP  VSS 10f $ wire estimate, runs to the OTA legs
-
 .ends kb_adapt

@@ -47,13 +47,4 @@ Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=5    l=4
 Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=16.4 l=2    nf=2  ad=4.756 as=4.756 pd=33.96 ps=33.96  $ 0.22 uA
 Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1.7  l=15   nf=1  ad=0.49  as=0.49  pd=3.98  ps=3.98   $ splits 0.42 V between folding source and cascode at 1.2 V out
 
-* ---- wire loads --------------------------------------------------------------
-
-Cw_fold_p  fold_p  VSS  5f  $ wire estimate
-Cw_fold_n  fold_n  VSS  5f  $ wire estimate
-Cw_mirror  mirror  VSS  5f  $ wire estimate
-Cw_tail    TAIL    VSS  8f  $ wire estimate, centroid routing
-Cw_pbias   pbias   VDDL 5f  $ wire estimate
-Cw_pcas    pcas    VDDL 5f  $ wire estimate
-
 .ends kb_ota

@@ -1,0 +1,469 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# kb_core.py  hand-placed layout of the line-driver core
+# ------------------------------------------------------------------------------
+import argparse
+import os
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Layers and rules (nm)
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "nwell":   (64, 20), "diff":  (65, 20), "tap":    (65, 44),
+    "poly":    (66, 20), "licon": (66, 44), "polyres": (66, 13),
+    "li":      (67, 20), "mcon":  (67, 44),
+    "m1":      (68, 20), "via1":  (68, 44), "m1_label": (68, 5),
+    "m2":      (69, 20), "via2":  (69, 44), "m2_label": (69, 5),
+    "m3":      (70, 20),
+    "nsdm":    (93, 44), "psdm":  (94, 20), "npc":    (95, 20),
+    "lvtn":    (125, 44), "rpm":  (86, 20),
+}
+
+SD_END      = 290    # diffusion beyond the outer gate
+SD_GAP      = 290    # diffusion between gates
+ISLAND_GAP  = 400
+ENDCAP      = 150
+TRACK_PITCH = 600
+TRACK_WIDTH = 300
+GATE_TRACK  = 1150   # first gate track below the diffusion
+SD_TRACK    = 550    # first source/drain track above the tallest island
+BAND_GAP    = 600
+COLUMN_HALF = 130    # m1 column, wide enough for via1
+M3_HALF     = 170
+CHANNEL_PITCH = 700
+
+RES_PITCH   = 800
+RES_WIDTH   = 350
+RES_HEAD    = 2080   # poly beyond the body, 2.0 um contact slot plus 80 nm
+RES_SEGMENT = 100000
+RES_COUNT   = 80     # four 2000 um resistors of 20 segments each
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# Islands are (kind, w, l, source/drain nets, gate nets); widths and lengths in
+# nm. A dummy is an island of its own, every terminal on the rail.
+
+
+def nmos(w, l, sd, gates):
+    return ("n", w, l, sd.split(), gates.split())
+
+
+def pmos(w, l, sd, gates):
+    return ("p", w, l, sd.split(), gates.split())
+
+
+def dummy(kind, w, l):
+    rail = "VSS" if kind == "n" else "VDDL"
+    return (kind, w, l, [rail, rail], [rail])
+
+
+def ntap(h, net):
+    return ("ntap", h, 0, [net], [])
+
+
+# tail sink, 27 fingers of 7.91 um and 6 of 7.905 um make exactly 261 um
+TAIL_A = [nmos(7910, 2000, "VSSL TAIL " * 9, "VBN " * 17)]
+TAIL_B = [nmos(7910, 2000, "VSSL TAIL " * 5 + "VSSL", "VBN " * 10),
+          nmos(7905, 2000, "VSSL TAIL " * 3 + "VSSL", "VBN " * 6)]
+
+# input pair, common-centroid quad
+PAIR_TOP = [dummy("n", 5000, 750),
+            nmos(5000, 750, "TAIL fold_p TAIL fold_p TAIL fold_n TAIL fold_n TAIL",
+                 "INP INP INP INP INN INN INN INN"),
+            dummy("n", 5000, 750)]
+PAIR_BOTTOM = [dummy("n", 5000, 750),
+               nmos(5000, 750, "TAIL fold_n TAIL fold_n TAIL fold_p TAIL fold_p TAIL",
+                    "INN INN INN INN INP INP INP INP"),
+               dummy("n", 5000, 750)]
+
+# nmos mirror and its cascodes, both ABBA
+MIRROR = [dummy("n", 5000, 1000),
+          nmos(5000, 1000, "mid_p VSS mid_n VSS mid_p", "mirror " * 4),
+          dummy("n", 5000, 1000),
+          nmos(5000, 1000, "mid_p mirror mid_p", "VBNC VBNC"),
+          nmos(5000, 1000, "mid_n OUT mid_n", "VBNC VBNC"),
+          nmos(5000, 1000, "mid_n OUT mid_n", "VBNC VBNC"),
+          nmos(5000, 1000, "mid_p mirror mid_p", "VBNC VBNC"),
+          dummy("n", 5000, 1000)]
+
+# folding source replica and cascode gate sink
+OTA_BIAS = [nmos(8000, 2000, "rep_mid VSS " * 3, "VBN " * 5),
+            nmos(5300, 2000, "rep_mid pbias", "VBNC"),
+            nmos(8200, 2000, "pcas VSS pcas", "VBN VBN")]
+
+# adaptive cell: followers and sensing devices, lvt
+FOLLOWERS = [dummy("n", 4000, 1000),
+             nmos(4000, 1000, "VDDL REFA VDDL REFB VDDL", "INP INP INN INN"),
+             dummy("n", 4000, 1000),
+             nmos(1000, 1000, "SENSEP REFA COMPP REFB SENSEP", "INN INN INP INP"),
+             dummy("n", 1000, 1000)]
+
+# follower sinks and bias diode
+SINKS = [nmos(2000, 500, "REFA VSS REFB VSS REFA", "NCOMP " * 4),
+         nmos(500, 2000, "REFA VSS REFB", "NBIAS NBIAS"),
+         nmos(1000, 2000, "NBIAS VSS", "NBIAS")]
+
+# sink diode, boost diode and outputs
+OUTPUTS = [nmos(2000, 500, "NCOMP VSS", "NCOMP"),
+           nmos(2000, 500, "BOOSTP VSS NOUT", "NOUT NOUT"),
+           nmos(2000, 500, "TAIL VSSL TAIL VSSL TAIL", "NOUT " * 4)]
+
+# follower kick capacitor, own well on REFA
+KICK = [pmos(4000, 3000, "REFA REFA", "INP"), ntap(4000, "REFA")]
+
+# folding sources, two rows crossed
+SOURCE_TOP = [dummy("p", 5000, 4000),
+              pmos(5000, 4000, "VDDL fold_p VDDL fold_n VDDL fold_p VDDL fold_n",
+                   "pbias " * 7),
+              dummy("p", 5000, 4000)]
+SOURCE_BOTTOM = [dummy("p", 5000, 4000),
+                 pmos(5000, 4000, "VDDL fold_n VDDL fold_p VDDL fold_n VDDL fold_p",
+                      "pbias " * 7),
+                 dummy("p", 5000, 4000)]
+
+# boost legs, interdigitated
+BOOST = [dummy("p", 2000, 500),
+         pmos(2000, 500, "fold_p VDDL fold_n VDDL fold_p VDDL fold_n VDDL fold_p VDDL fold_n",
+              "BOOSTP " * 10),
+         dummy("p", 2000, 500)]
+
+# cascodes and bias replica
+CASCODES = [pmos(5000, 500, "mirror fold_p mirror", "pcas pcas"),
+            pmos(5000, 500, "OUT fold_n OUT", "pcas pcas"),
+            pmos(2000, 500, "pbias replica", "pcas"),
+            pmos(5000, 4000, "replica VDDL", "pbias"),
+            pmos(1700, 15000, "pcas VDDL", "pcas")]
+
+# adaptive cell: sensing diodes, sampling diode, mode leg
+SAMPLING = [pmos(4000, 250, "VDDL NCOMP VDDL COMPP VDDL NCOMP VDDL", "COMPP " * 6),
+            pmos(4000, 250, "NOUT VDDL SENSEP VDDL NOUT", "SENSEP " * 4),
+            pmos(4000, 250, "SENSEP LOWPOWER " * 3 + "SENSEP", "SENSEP " * 6),
+            pmos(4000, 500, "LOWPOWER VDDL", "MODE"),
+            pmos(2000, 500, "BOOSTP VDDL", "BOOSTP"),
+            pmos(4000, 3000, "VDDL VDDL", "REFB")]
+
+NMOS_BANDS = [("tail_a", TAIL_A, False), ("tail_b", TAIL_B, False),
+              ("pair_bottom", PAIR_BOTTOM, True), ("pair_top", PAIR_TOP, True),
+              ("mirror", MIRROR, False), ("ota_bias", OTA_BIAS, False),
+              ("sinks", SINKS, False), ("outputs", OUTPUTS, False),
+              ("followers", FOLLOWERS, True)]
+PMOS_BANDS = [("sampling", SAMPLING, False), ("cascodes", CASCODES, False),
+              ("boost", BOOST, False), ("source_bottom", SOURCE_BOTTOM, False),
+              ("source_top", SOURCE_TOP, False)]
+
+# left to right in the routing channel
+CHANNEL = ["VSS", "VSSL", "VDDL", "TAIL", "VBN", "VBNC", "INP", "INN", "OUT",
+           "MODE", "fold_p", "fold_n", "mirror", "pbias", "pcas", "replica",
+           "rep_mid", "BOOSTP", "NOUT", "NCOMP", "COMPP", "SENSEP", "REFA",
+           "REFB", "NBIAS", "LOWPOWER"]
+PORTS = ["VDDL", "VSSL", "VSS", "INP", "INN", "OUT", "VBN", "VBNC", "MODE"]
+
+X0 = 0
+RING_MARGIN = 1500
+RING_WIDTH = 410
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("kb_core")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.tracks = []    # [net, y, xs]
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(
+            db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+    # --------------------------------------------------------------------------
+    # Device islands
+    # --------------------------------------------------------------------------
+    def contact_column(self, x, y1, y2, x_half=85):
+        """licon, li and mcon down a source/drain strip; returns the mcon span."""
+        count = (y2 - y1 - 120 - 170) // 340 + 1
+        span = 340 * count - 170
+        start = y1 + (y2 - y1 - span) // 10 * 5
+        for k in range(count):
+            self.box("licon", x - 85, start + 340 * k, x + 85, start + 340 * k + 170)
+        self.box("li", x - x_half, start - 80, x + x_half, start + span + 80)
+        mcount = (span - 170) // 360 + 1
+        mspan = 360 * mcount - 190
+        mstart = start + (span - mspan) // 10 * 5
+        for k in range(mcount):
+            self.box("mcon", x - 85, mstart + 360 * k, x + 85, mstart + 360 * k + 170)
+        return mstart, mstart + mspan
+
+    def island(self, x0, y0, spec):
+        kind, w, length, sd, gates = spec
+        pins = []
+        if kind == "ntap":
+            self.box("tap", x0, y0, x0 + 410, y0 + w)
+            self.box("nsdm", x0 - 125, y0 - 125, x0 + 535, y0 + w + 125)
+            low, _ = self.contact_column(x0 + 205, y0, y0 + w)
+            pins.append(("sd", sd[0], x0 + 205, low))
+            return x0 + 410, pins
+        assert len(sd) == len(gates) + 1
+        count = len(gates)
+        x_end = x0 + 2 * SD_END + count * length + (count - 1) * SD_GAP
+        self.box("diff", x0, y0, x_end, y0 + w)
+        for i, net in enumerate(sd):
+            if i == 0:
+                xc = x0 + 145
+            else:
+                xc = x0 + SD_END + (i - 1) * (length + SD_GAP) + length + 145
+            low, _ = self.contact_column(xc, y0, y0 + w)
+            pins.append(("sd", net, xc, low))
+        for i, net in enumerate(gates):
+            left = x0 + SD_END + i * (length + SD_GAP)
+            xc = left + length // 2
+            self.box("poly", left, y0 - 535, left + length, y0 + w + ENDCAP)
+            if length < 330:
+                self.box("poly", xc - 165, y0 - 535, xc + 165, y0 - 265)
+            self.box("licon", xc - 85, y0 - 485, xc + 85, y0 - 315)
+            self.box("li", xc - 85, y0 - 590, xc + 85, y0 - 210)
+            self.box("mcon", xc - 85, y0 - 485, xc + 85, y0 - 315)
+            pins.append(("g", net, xc, y0 - 255))
+        return x_end, pins
+
+    def band(self, y_base, islands, lvt):
+        gate_nets = []
+        for spec in islands:
+            for net in spec[4]:
+                if net not in gate_nets:
+                    gate_nets.append(net)
+        y0 = y_base + GATE_TRACK + TRACK_PITCH * (len(gate_nets) - 1) + TRACK_WIDTH // 2
+        x = X0
+        pins = []
+        mos_right = X0
+        for spec in islands:
+            if spec[0] == "ntap":
+                x += 400
+            x_end, found = self.island(x, y0, spec)
+            if spec[0] != "ntap":
+                mos_right = x_end
+            pins += found
+            x = x_end + ISLAND_GAP
+        x_right = x - ISLAND_GAP
+        height = max(spec[1] for spec in islands)
+        y_top = y0 + height
+        kind = islands[0][0]
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, X0 - 125, y0 - 125, mos_right + 125, y_top + 125)
+        self.box("npc", X0, y0 - 600, mos_right, y0 - 200)
+        if lvt:
+            self.box("lvtn", X0 - 200, y0 - 700, mos_right + 200, y_top + 300)
+
+        # tracks: gates below, sources and drains above
+        sd_nets = []
+        for _, net, _, _ in [p for p in pins if p[0] == "sd"]:
+            if net not in sd_nets:
+                sd_nets.append(net)
+        gate_y = {net: y0 - GATE_TRACK - TRACK_PITCH * k for k, net in enumerate(gate_nets)}
+        sd_y = {net: y_top + SD_TRACK + TRACK_PITCH * k for k, net in enumerate(sd_nets)}
+        rows = {}
+        for role, net, xc, yc in pins:
+            track_y = gate_y[net] if role == "g" else sd_y[net]
+            if role == "g":
+                self.box("m1", xc - COLUMN_HALF, track_y - 160, xc + COLUMN_HALF, yc)
+            else:
+                self.box("m1", xc - COLUMN_HALF, yc - 60, xc + COLUMN_HALF, track_y + 160)
+            self.square("via1", xc, track_y, 75)
+            rows.setdefault((net, track_y), []).append(xc)
+        for (net, track_y), xs in rows.items():
+            self.tracks.append([net, track_y, xs])
+        top = y_top + SD_TRACK + TRACK_PITCH * (len(sd_nets) - 1) + TRACK_WIDTH // 2
+        return y0, y_top, x_right, top
+
+    # --------------------------------------------------------------------------
+    # Guard rings
+    # --------------------------------------------------------------------------
+    def crossbar(self, x1, x2, y, kind):
+        """tap strip across a ring between two bands, for latch-up distance"""
+        implant = "psdm" if kind == "p" else "nsdm"
+        self.box("tap", x1, y - 205, x2, y + 205)
+        self.box("li", x1, y - 205, x2, y + 205)
+        self.box(implant, x1, y - 330, x2, y + 330)
+        for k in range((x2 - x1 - 2 * RING_WIDTH) // 510):
+            cx = x1 + RING_WIDTH + 170 + 510 * k + 85
+            self.square("licon", cx, y, 85)
+
+    def ring(self, x1, y1, x2, y2, kind):
+        w = RING_WIDTH
+        sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2),
+                 (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
+        implant = "psdm" if kind == "p" else "nsdm"
+        for a, b, c, d in sides:
+            self.box("tap", a, b, c, d)
+            self.box("li", a, b, c, d)
+            self.box("m1", a, b, c, d)
+            self.box(implant, a - 125, b - 125, c + 125, d + 125)
+        # contacts along each side, clear of the corners
+        for a, b, c, d in sides:
+            horizontal = (c - a) > (d - b)
+            length = (c - a) if horizontal else (d - b)
+            count = (length - 2 * w) // 510
+            for k in range(count):
+                pos = (a if horizontal else b) + w + 170 + 510 * k
+                if horizontal:
+                    cx, cy = pos + 85, (b + d) // 2
+                else:
+                    cx, cy = (a + c) // 2, pos + 85
+                self.square("licon", cx, cy, 85)
+                self.square("mcon", cx, cy, 85)
+
+    # --------------------------------------------------------------------------
+    # Bias resistor, 80 straight segments in series
+    # --------------------------------------------------------------------------
+    def resistor(self, x0, y0):
+        top = y0 + RES_SEGMENT
+        for i in range(RES_COUNT):
+            x = x0 + i * RES_PITCH
+            self.box("poly", x, y0 - RES_HEAD, x + RES_WIDTH, top + RES_HEAD)
+            self.box("polyres", x, y0, x + RES_WIDTH, top)
+            for y in (y0 - 2000, top):
+                self.box("licon", x + 80, y, x + 270, y + 2000)
+                self.box("li", x, y, x + RES_WIDTH, y + 2000)
+            if i + 1 < RES_COUNT:
+                y = top if i % 2 == 0 else y0 - 2000
+                self.box("li", x, y, x + RES_PITCH + RES_WIDTH, y + 2000)
+        x_last = x0 + (RES_COUNT - 1) * RES_PITCH + RES_WIDTH
+        self.box("rpm", x0 - 200, y0 - RES_HEAD - 200, x_last + 200, top + RES_HEAD + 200)
+        self.box("psdm", x0 - 200, y0 - RES_HEAD - 200, x_last + 200, top + RES_HEAD + 200)
+        self.box("npc", x0 - 100, y0 - RES_HEAD - 100, x_last + 100, top + RES_HEAD + 100)
+        ends = []
+        for x in (x0, x_last - RES_WIDTH):
+            xc = x + RES_WIDTH // 2
+            for k in range(3):
+                self.square("mcon", xc, y0 - 1700 + 500 * k, 85)
+            ends.append((xc, y0 - 555))
+        return ends, x_last
+
+
+def build(out):
+    draw = Drawing()
+
+    # nmos bands in a p-tap ring, then the kick well, then pmos bands in an n-tap ring
+    y = 0
+    nmos_bottom = y
+    rights = []
+    bars = []
+    for name, islands, lvt in NMOS_BANDS:
+        _, _, right, top = draw.band(y, islands, lvt)
+        rights.append(right)
+        bars.append((top + BAND_GAP // 2, "p"))
+        y = top + BAND_GAP
+    bars.pop()
+    nmos_top = y
+    y += RING_MARGIN + 400
+    y0, y_top, right, top = draw.band(y, KICK, False)
+    draw.box("nwell", X0 - 400, y0 - 400, right + 400, y_top + 400)
+    rights.append(right)
+    y = top + 3500
+    pmos_bottom = y
+    for name, islands, lvt in PMOS_BANDS:
+        _, _, right, top = draw.band(y, islands, lvt)
+        rights.append(right)
+        bars.append((top + BAND_GAP // 2, "n"))
+        y = top + BAND_GAP
+    bars.pop()
+    pmos_top = y
+
+    ring_left = X0 - RING_MARGIN - RING_WIDTH
+    ring_right = max(rights) + RING_MARGIN + RING_WIDTH
+    draw.ring(ring_left, nmos_bottom - RING_MARGIN - RING_WIDTH,
+              ring_right, nmos_top + RING_MARGIN - BAND_GAP + RING_WIDTH, "p")
+    draw.ring(ring_left, pmos_bottom - RING_MARGIN - RING_WIDTH,
+              ring_right, pmos_top + RING_MARGIN - BAND_GAP + RING_WIDTH, "n")
+    draw.box("nwell", ring_left - 200, pmos_bottom - RING_MARGIN - RING_WIDTH - 200,
+             ring_right + 200, pmos_top + RING_MARGIN - BAND_GAP + RING_WIDTH + 200)
+    for bar_y, kind in bars:
+        draw.crossbar(ring_left, ring_right, bar_y, kind)
+    ring_x = ring_right - RING_WIDTH // 2
+    ring_nets = {"VSS": (nmos_bottom, nmos_top), "VDDL": (pmos_bottom, pmos_top)}
+
+    # routing channel
+    channel_left = ring_right + 1500
+    channel_x = {net: channel_left + CHANNEL_PITCH * k for k, net in enumerate(CHANNEL)}
+    res_x = channel_left + CHANNEL_PITCH * len(CHANNEL) + 2000
+    res_y = nmos_bottom + 2000
+    res_ends, res_right = draw.resistor(res_x, res_y)
+    res_lines = [("VDDL", nmos_bottom - 3000), ("NBIAS", nmos_bottom - 3600)]
+    for (net, line_y), (xc, yc) in zip(res_lines, res_ends):
+        draw.box("m1", xc - COLUMN_HALF, line_y - 160, xc + COLUMN_HALF, yc)
+        draw.square("via1", xc, line_y, 75)
+        draw.tracks.append([net, line_y, [xc]])
+
+    count = {}
+    for net, _, _ in draw.tracks:
+        count[net] = count.get(net, 0) + 1
+    routed = {net for net, n in count.items() if n > 1 or net in PORTS}
+    assert routed <= set(channel_x), routed - set(channel_x)
+
+    spans = {}
+    labelled = set()
+    for net, track_y, xs in draw.tracks:
+        left, right = min(xs) - 160, max(xs) + 160
+        if net in routed:
+            xc = channel_x[net]
+            left, right = min(left, xc - 185), max(right, xc + 185)
+            draw.square("via2", xc, track_y, 100)
+            low, high = spans.get(net, (track_y, track_y))
+            spans[net] = (min(low, track_y), max(high, track_y))
+            if net in PORTS and net not in labelled:
+                draw.label("m2_label", net, xc, track_y)
+                labelled.add(net)
+        if net in ring_nets:
+            low, high = ring_nets[net]
+            if low <= track_y <= high:
+                draw.square("via1", ring_x, track_y, 75)
+        draw.box("m2", left, track_y - TRACK_WIDTH // 2, right, track_y + TRACK_WIDTH // 2)
+    for net, (low, high) in spans.items():
+        xc = channel_x[net]
+        high = max(high, low + 500)
+        draw.box("m3", xc - M3_HALF, low - 165, xc + M3_HALF, high + 165)
+
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    draw.layout.write(out)
+    return draw
+
+
+def render(draw, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    index = view.load_layout(draw_path(draw), True)
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1000, 700)
+
+
+def draw_path(draw):
+    return draw.path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw kb_core")
+    parser.add_argument("--out", default="build/kb_core.gds")
+    parser.add_argument("--png", default="")
+    args = parser.parse_args()
+    draw = build(args.out)
+    draw.path = args.out
+    if args.png:
+        render(draw, args.png)
+
+
+if __name__ == "__main__":
+    main()
