@@ -34,17 +34,18 @@ COLUMN_HALF = 130    # m1 column, wide enough for via1
 M3_HALF     = 170
 CHANNEL_PITCH = 700
 
-RES_PITCH   = 800
+RES_PITCH   = 700
 RES_WIDTH   = 350
 RES_HEAD    = 2080   # poly beyond the body, 2.0 um contact slot plus 80 nm
-RES_SEGMENT = 100000
-RES_COUNT   = 80     # four 2000 um resistors of 20 segments each
+RES_SEGMENT = 125000
+RES_COUNT   = 64     # four 2000 um resistors of 16 segments each
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 # Islands are (kind, w, l, source/drain nets, gate nets); widths and lengths in
-# nm. A dummy is an island of its own, every terminal on the rail.
+# nm. Kinds are n, nl (lvt), p, pw (pmos in its own well) and ntap. A dummy is
+# an island of its own, every terminal on the rail.
 
 
 def nmos(w, l, sd, gates):
@@ -55,9 +56,17 @@ def pmos(w, l, sd, gates):
     return ("p", w, l, sd.split(), gates.split())
 
 
+def lvt(w, l, sd, gates):
+    return ("nl", w, l, sd.split(), gates.split())
+
+
 def dummy(kind, w, l):
-    rail = "VSS" if kind == "n" else "VDDL"
+    rail = "VDDL" if kind == "p" else "VSS"
     return (kind, w, l, [rail, rail], [rail])
+
+
+def gap(width):
+    return ("gap", width, 0, [], [])
 
 
 def ntap(h, net):
@@ -70,14 +79,14 @@ TAIL_B = [nmos(7910, 2000, "VSSL TAIL " * 5 + "VSSL", "VBN " * 10),
           nmos(7905, 2000, "VSSL TAIL " * 3 + "VSSL", "VBN " * 6)]
 
 # input pair, common-centroid quad
-PAIR_TOP = [dummy("n", 5000, 750),
-            nmos(5000, 750, "TAIL fold_p TAIL fold_p TAIL fold_n TAIL fold_n TAIL",
-                 "INP INP INP INP INN INN INN INN"),
-            dummy("n", 5000, 750)]
-PAIR_BOTTOM = [dummy("n", 5000, 750),
-               nmos(5000, 750, "TAIL fold_n TAIL fold_n TAIL fold_p TAIL fold_p TAIL",
-                    "INN INN INN INN INP INP INP INP"),
-               dummy("n", 5000, 750)]
+PAIR_TOP = [dummy("nl", 5000, 750),
+            lvt(5000, 750, "TAIL fold_p TAIL fold_p TAIL fold_n TAIL fold_n TAIL",
+                "INP INP INP INP INN INN INN INN"),
+            dummy("nl", 5000, 750)]
+PAIR_BOTTOM = [dummy("nl", 5000, 750),
+               lvt(5000, 750, "TAIL fold_n TAIL fold_n TAIL fold_p TAIL fold_p TAIL",
+                   "INN INN INN INN INP INP INP INP"),
+               dummy("nl", 5000, 750)]
 
 # nmos mirror and its cascodes, both ABBA
 MIRROR = [dummy("n", 5000, 1000),
@@ -94,12 +103,12 @@ OTA_BIAS = [nmos(8000, 2000, "rep_mid VSS " * 3, "VBN " * 5),
             nmos(5300, 2000, "rep_mid pbias", "VBNC"),
             nmos(8200, 2000, "pcas VSS pcas", "VBN VBN")]
 
-# adaptive cell: followers and sensing devices, lvt
-FOLLOWERS = [dummy("n", 4000, 1000),
-             nmos(4000, 1000, "VDDL REFA VDDL REFB VDDL", "INP INP INN INN"),
-             dummy("n", 4000, 1000),
-             nmos(1000, 1000, "SENSEP REFA COMPP REFB SENSEP", "INN INN INP INP"),
-             dummy("n", 1000, 1000)]
+# adaptive cell: followers and sensing devices side by side, lvt
+FOLLOWERS = [dummy("nl", 4000, 1000),
+             lvt(4000, 1000, "VDDL REFA VDDL REFB VDDL", "INP INP INN INN"),
+             dummy("nl", 4000, 1000),
+             lvt(1000, 1000, "SENSEP REFA COMPP REFB SENSEP", "INN INN INP INP"),
+             dummy("nl", 1000, 1000)]
 
 # follower sinks and bias diode
 SINKS = [nmos(2000, 500, "REFA VSS REFB VSS REFA", "NCOMP " * 4),
@@ -111,8 +120,8 @@ OUTPUTS = [nmos(2000, 500, "NCOMP VSS", "NCOMP"),
            nmos(2000, 500, "BOOSTP VSS NOUT", "NOUT NOUT"),
            nmos(2000, 500, "TAIL VSSL TAIL VSSL TAIL", "NOUT " * 4)]
 
-# follower kick capacitor, own well on REFA
-KICK = [pmos(4000, 3000, "REFA REFA", "INP"), ntap(4000, "REFA")]
+# follower kick capacitor, in its own well on REFA
+KICK = [("pw", 4000, 3000, ["REFA", "REFA"], ["INP"]), gap(400), ntap(4000, "REFA")]
 
 # folding sources, two rows crossed
 SOURCE_TOP = [dummy("p", 5000, 4000),
@@ -124,10 +133,11 @@ SOURCE_BOTTOM = [dummy("p", 5000, 4000),
                       "pbias " * 7),
                  dummy("p", 5000, 4000)]
 
-# boost legs, interdigitated
+# boost legs, interdigitated, and their diode
 BOOST = [dummy("p", 2000, 500),
          pmos(2000, 500, "fold_p VDDL fold_n VDDL fold_p VDDL fold_n VDDL fold_p VDDL fold_n",
               "BOOSTP " * 10),
+         pmos(2000, 500, "BOOSTP VDDL", "BOOSTP"),
          dummy("p", 2000, 500)]
 
 # cascodes and bias replica
@@ -142,28 +152,27 @@ SAMPLING = [pmos(4000, 250, "VDDL NCOMP VDDL COMPP VDDL NCOMP VDDL", "COMPP " * 
             pmos(4000, 250, "NOUT VDDL SENSEP VDDL NOUT", "SENSEP " * 4),
             pmos(4000, 250, "SENSEP LOWPOWER " * 3 + "SENSEP", "SENSEP " * 6),
             pmos(4000, 500, "LOWPOWER VDDL", "MODE"),
-            pmos(2000, 500, "BOOSTP VDDL", "BOOSTP"),
             pmos(4000, 3000, "VDDL VDDL", "REFB")]
 
-NMOS_BANDS = [("tail_a", TAIL_A, False), ("tail_b", TAIL_B, False),
-              ("pair_bottom", PAIR_BOTTOM, True), ("pair_top", PAIR_TOP, True),
-              ("mirror", MIRROR, False), ("ota_bias", OTA_BIAS, False),
-              ("sinks", SINKS, False), ("outputs", OUTPUTS, False),
-              ("followers", FOLLOWERS, True)]
-PMOS_BANDS = [("sampling", SAMPLING, False), ("cascodes", CASCODES, False),
-              ("boost", BOOST, False), ("source_bottom", SOURCE_BOTTOM, False),
-              ("source_top", SOURCE_TOP, False)]
+# bands from the bottom up: nmos in a p-tap ring, pmos in an n-tap ring
+GROUPS = [
+    ("p", [OTA_BIAS, TAIL_B, TAIL_A, MIRROR,
+           PAIR_BOTTOM + [gap(800)] + OUTPUTS,
+           PAIR_TOP + [gap(800)] + SINKS,
+           FOLLOWERS + [gap(1500)] + KICK]),
+    ("n", [BOOST + SAMPLING, CASCODES, SOURCE_BOTTOM, SOURCE_TOP]),
+]
 
 # left to right in the routing channel
-CHANNEL = ["VSS", "VSSL", "VDDL", "TAIL", "VBN", "VBNC", "INP", "INN", "OUT",
-           "MODE", "fold_p", "fold_n", "mirror", "pbias", "pcas", "replica",
-           "rep_mid", "BOOSTP", "NOUT", "NCOMP", "COMPP", "SENSEP", "REFA",
-           "REFB", "NBIAS", "LOWPOWER"]
+CHANNEL = ["INP", "VSS", "INN", "VDDL", "OUT", "VSSL", "TAIL", "VBN", "fold_p",
+           "VBNC", "fold_n", "MODE", "mirror", "pbias", "pcas", "BOOSTP", "NOUT",
+           "NCOMP", "COMPP", "SENSEP", "REFA", "REFB", "NBIAS"]
 PORTS = ["VDDL", "VSSL", "VSS", "INP", "INN", "OUT", "VBN", "VBNC", "MODE"]
 
-X0 = 0
+X0          = 0
 RING_MARGIN = 1500
-RING_WIDTH = 410
+RING_WIDTH  = 410
+GROUP_GAP   = 2500
 
 
 class Drawing:
@@ -234,33 +243,44 @@ class Drawing:
             pins.append(("g", net, xc, y0 - 255))
         return x_end, pins
 
-    def band(self, y_base, islands, lvt):
+    def band(self, y_base, islands):
         gate_nets = []
         for spec in islands:
             for net in spec[4]:
                 if net not in gate_nets:
                     gate_nets.append(net)
         y0 = y_base + GATE_TRACK + TRACK_PITCH * (len(gate_nets) - 1) + TRACK_WIDTH // 2
+        y_top = y0 + max(spec[1] for spec in islands if spec[0] != "gap")
         x = X0
         pins = []
+        segments = []    # implant class, left, right
+        wells = []
         mos_right = X0
         for spec in islands:
-            if spec[0] == "ntap":
-                x += 400
+            if spec[0] == "gap":
+                x += spec[1]
+                continue
             x_end, found = self.island(x, y0, spec)
-            if spec[0] != "ntap":
-                mos_right = x_end
             pins += found
+            implant = {"n": "n", "nl": "nl", "p": "p", "pw": "p"}.get(spec[0])
+            if implant:
+                mos_right = x_end
+                if segments and segments[-1][0] == implant and segments[-1][2] + ISLAND_GAP == x:
+                    segments[-1][2] = x_end
+                else:
+                    segments.append([implant, x, x_end])
+            if spec[0] in ("pw", "ntap"):
+                wells += [x, x_end]
             x = x_end + ISLAND_GAP
         x_right = x - ISLAND_GAP
-        height = max(spec[1] for spec in islands)
-        y_top = y0 + height
-        kind = islands[0][0]
-        implant = "nsdm" if kind == "n" else "psdm"
-        self.box(implant, X0 - 125, y0 - 125, mos_right + 125, y_top + 125)
+        for implant, left, right in segments:
+            layer = "psdm" if implant == "p" else "nsdm"
+            self.box(layer, left - 125, y0 - 125, right + 125, y_top + 125)
+            if implant == "nl":
+                self.box("lvtn", left - 200, y0 - 700, right + 200, y_top + 300)
+        if wells:
+            self.box("nwell", min(wells) - 400, y0 - 400, max(wells) + 400, y_top + 400)
         self.box("npc", X0, y0 - 600, mos_right, y0 - 200)
-        if lvt:
-            self.box("lvtn", X0 - 200, y0 - 700, mos_right + 200, y_top + 300)
 
         # tracks: gates below, sources and drains above
         sd_nets = []
@@ -351,52 +371,41 @@ class Drawing:
 def build(out):
     draw = Drawing()
 
-    # nmos bands in a p-tap ring, then the kick well, then pmos bands in an n-tap ring
-    y = 0
-    nmos_bottom = y
-    rights = []
+    rings = []
     bars = []
-    for name, islands, lvt in NMOS_BANDS:
-        _, _, right, top = draw.band(y, islands, lvt)
-        rights.append(right)
-        bars.append((top + BAND_GAP // 2, "p"))
-        y = top + BAND_GAP
-    bars.pop()
-    nmos_top = y
-    y += RING_MARGIN + 400
-    y0, y_top, right, top = draw.band(y, KICK, False)
-    draw.box("nwell", X0 - 400, y0 - 400, right + 400, y_top + 400)
-    rights.append(right)
-    y = top + 3500
-    pmos_bottom = y
-    for name, islands, lvt in PMOS_BANDS:
-        _, _, right, top = draw.band(y, islands, lvt)
-        rights.append(right)
-        bars.append((top + BAND_GAP // 2, "n"))
-        y = top + BAND_GAP
-    bars.pop()
-    pmos_top = y
+    rights = []
+    y = 0
+    for kind, bands in GROUPS:
+        bottom = y
+        y += RING_WIDTH + RING_MARGIN
+        for islands in bands:
+            _, _, right, top = draw.band(y, islands)
+            rights.append(right)
+            bars.append((top + BAND_GAP // 2, kind))
+            y = top + BAND_GAP
+        bars.pop()
+        top = y - BAND_GAP + RING_MARGIN + RING_WIDTH
+        rings.append((kind, bottom, top))
+        y = top + GROUP_GAP
 
     ring_left = X0 - RING_MARGIN - RING_WIDTH
     ring_right = max(rights) + RING_MARGIN + RING_WIDTH
-    draw.ring(ring_left, nmos_bottom - RING_MARGIN - RING_WIDTH,
-              ring_right, nmos_top + RING_MARGIN - BAND_GAP + RING_WIDTH, "p")
-    draw.ring(ring_left, pmos_bottom - RING_MARGIN - RING_WIDTH,
-              ring_right, pmos_top + RING_MARGIN - BAND_GAP + RING_WIDTH, "n")
-    draw.box("nwell", ring_left - 200, pmos_bottom - RING_MARGIN - RING_WIDTH - 200,
-             ring_right + 200, pmos_top + RING_MARGIN - BAND_GAP + RING_WIDTH + 200)
+    ring_x = ring_right - RING_WIDTH // 2
+    ring_nets = []
+    for kind, bottom, top in rings:
+        draw.ring(ring_left, bottom, ring_right, top, kind)
+        if kind == "n":
+            draw.box("nwell", ring_left - 200, bottom - 200, ring_right + 200, top + 200)
+        ring_nets.append(("VSS" if kind == "p" else "VDDL", bottom, top))
     for bar_y, kind in bars:
         draw.crossbar(ring_left, ring_right, bar_y, kind)
-    ring_x = ring_right - RING_WIDTH // 2
-    ring_nets = {"VSS": (nmos_bottom, nmos_top), "VDDL": (pmos_bottom, pmos_top)}
 
     # routing channel
     channel_left = ring_right + 1500
     channel_x = {net: channel_left + CHANNEL_PITCH * k for k, net in enumerate(CHANNEL)}
     res_x = channel_left + CHANNEL_PITCH * len(CHANNEL) + 2000
-    res_y = nmos_bottom + 2000
-    res_ends, res_right = draw.resistor(res_x, res_y)
-    res_lines = [("VDDL", nmos_bottom - 3000), ("NBIAS", nmos_bottom - 3600)]
+    res_ends, res_right = draw.resistor(res_x, RES_HEAD + 200)
+    res_lines = [("VDDL", -1000), ("NBIAS", -1600)]
     for (net, line_y), (xc, yc) in zip(res_lines, res_ends):
         draw.box("m1", xc - COLUMN_HALF, line_y - 160, xc + COLUMN_HALF, yc)
         draw.square("via1", xc, line_y, 75)
@@ -421,9 +430,8 @@ def build(out):
             if net in PORTS and net not in labelled:
                 draw.label("m2_label", net, xc, track_y)
                 labelled.add(net)
-        if net in ring_nets:
-            low, high = ring_nets[net]
-            if low <= track_y <= high:
+        for ring_net, low, high in ring_nets:
+            if net == ring_net and low <= track_y <= high:
                 draw.square("via1", ring_x, track_y, 75)
         draw.box("m2", left, track_y - TRACK_WIDTH // 2, right, track_y + TRACK_WIDTH // 2)
     for net, (low, high) in spans.items():
@@ -433,36 +441,30 @@ def build(out):
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     draw.layout.write(out)
-    return draw
 
 
-def render(draw, png):
+def render(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    index = view.load_layout(draw_path(draw), True)
+    view.load_layout(gds, True)
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1000, 700)
-
-
-def draw_path(draw):
-    return draw.path
+    view.save_image(png, 900, 1100)
 
 
 def main():
     parser = argparse.ArgumentParser(description="draw kb_core")
     parser.add_argument("--out", default="build/kb_core.gds")
-    parser.add_argument("--png", default="")
+    parser.add_argument("--png", default="", help="also render the layout to this PNG")
     args = parser.parse_args()
-    draw = build(args.out)
-    draw.path = args.out
+    build(args.out)
     if args.png:
-        render(draw, args.png)
+        render(args.out, args.png)
 
 
 if __name__ == "__main__":
