@@ -163,10 +163,10 @@ GROUPS = [
     ("n", [BOOST + SAMPLING, CASCODES, SOURCE_BOTTOM, SOURCE_TOP]),
 ]
 
-# left to right in the routing channel
-CHANNEL = ["INP", "VSS", "INN", "VDDL", "OUT", "VSSL", "TAIL", "VBN", "fold_p",
-           "VBNC", "fold_n", "MODE", "mirror", "pbias", "pcas", "BOOSTP", "NOUT",
-           "NCOMP", "COMPP", "SENSEP", "REFA", "REFB", "NBIAS"]
+# channel columns, nearest the rings first
+CHANNEL = ["fold_p", "fold_n", "SENSEP", "COMPP", "NOUT", "BOOSTP", "NCOMP", "TAIL",
+           "mirror", "REFA", "REFB", "INP", "VSS", "INN", "OUT", "VDDL", "VSSL",
+           "VBN", "VBNC", "pbias", "pcas", "MODE", "NBIAS"]
 PORTS = ["VDDL", "VSSL", "VSS", "INP", "INN", "OUT", "VBN", "VBNC", "MODE"]
 
 X0          = 0
@@ -365,7 +365,7 @@ class Drawing:
             for k in range(3):
                 self.square("mcon", xc, y0 - 1700 + 500 * k, 85)
             ends.append((xc, y0 - 555))
-        return ends, x_last
+        return ends
 
 
 def build(out):
@@ -390,7 +390,7 @@ def build(out):
 
     ring_left = X0 - RING_MARGIN - RING_WIDTH
     ring_right = max(rights) + RING_MARGIN + RING_WIDTH
-    ring_x = ring_right - RING_WIDTH // 2
+    ring_x = ring_left + RING_WIDTH // 2
     ring_nets = []
     for kind, bottom, top in rings:
         draw.ring(ring_left, bottom, ring_right, top, kind)
@@ -400,12 +400,13 @@ def build(out):
     for bar_y, kind in bars:
         draw.crossbar(ring_left, ring_right, bar_y, kind)
 
-    # routing channel
-    channel_left = ring_right + 1500
-    channel_x = {net: channel_left + CHANNEL_PITCH * k for k, net in enumerate(CHANNEL)}
-    res_x = channel_left + CHANNEL_PITCH * len(CHANNEL) + 2000
-    res_ends, res_right = draw.resistor(res_x, RES_HEAD + 200)
-    res_lines = [("VDDL", -1000), ("NBIAS", -1600)]
+    # channel left of the rings, resistor left of the channel
+    channel_right = ring_left - 1500
+    channel_x = {net: channel_right - CHANNEL_PITCH * k for k, net in enumerate(CHANNEL)}
+    res_x = channel_right - CHANNEL_PITCH * len(CHANNEL) - 2000 \
+        - (RES_COUNT - 1) * RES_PITCH - RES_WIDTH
+    res_ends = draw.resistor(res_x, RES_HEAD + 200)
+    res_lines = [("NBIAS", -1000), ("VDDL", -1600)]
     for (net, line_y), (xc, yc) in zip(res_lines, res_ends):
         draw.box("m1", xc - COLUMN_HALF, line_y - 160, xc + COLUMN_HALF, yc)
         draw.square("via1", xc, line_y, 75)
