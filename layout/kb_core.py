@@ -8,56 +8,63 @@ import os
 import klayout.db as db
 
 # ------------------------------------------------------------------------------
-# Layers and rules (nm)
+# Layers and dimensions (nm)
 # ------------------------------------------------------------------------------
 LAYERS = {
-    "nwell":   (64, 20), "diff":  (65, 20), "tap":    (65, 44),
-    "poly":    (66, 20), "licon": (66, 44), "polyres": (66, 13),
-    "li":      (67, 20), "mcon":  (67, 44),
-    "m1":      (68, 20), "via1":  (68, 44), "m1_label": (68, 5),
-    "m2":      (69, 20), "via2":  (69, 44), "m2_label": (69, 5),
-    "m3":      (70, 20),
-    "nsdm":    (93, 44), "psdm":  (94, 20), "npc":    (95, 20),
-    "lvtn":    (125, 44), "rpm":  (86, 20),
+    "nwell": (64, 20),  "diff":  (65, 20),  "tap":     (65, 44),
+    "poly":  (66, 20),  "licon": (66, 44),  "polyres": (66, 13),
+    "li":    (67, 20),  "mcon":  (67, 44),
+    "m1":    (68, 20),  "via1":  (68, 44),
+    "m2":    (69, 20),  "via2":  (69, 44),  "m2_label": (69, 5),
+    "m3":    (70, 20),
+    "nsdm":  (93, 44),  "psdm":  (94, 20),  "npc":     (95, 20),
+    "lvtn":  (125, 44), "rpm":   (86, 20),
 }
 
-SD_END      = 290    # diffusion beyond the outer gate
-SD_GAP      = 290    # diffusion between gates
-ISLAND_GAP  = 400
-ENDCAP      = 150
-TRACK_PITCH = 600
-TRACK_WIDTH = 300
-GATE_TRACK  = 1150   # first gate track below the diffusion
-SD_TRACK    = 550    # first source/drain track above the tallest island
-BAND_GAP    = 600
-COLUMN_HALF = 130    # m1 column, wide enough for via1
-M3_HALF     = 170
+SD_END        = 290     # diffusion beyond the outer gate
+SD_GAP        = 290     # diffusion between two gates
+ISLAND_GAP    = 400
+ENDCAP        = 150
+TRACK_PITCH   = 600
+TRACK_WIDTH   = 300
+GATE_TRACK    = 1150    # first gate track below the diffusion
+SD_TRACK      = 550     # first source/drain track above the tallest island
+BAND_GAP      = 600
+COLUMN_HALF   = 130     # m1 column, wide enough to enclose via1
+M3_HALF       = 170
 CHANNEL_PITCH = 700
 
-RES_PITCH   = 700
-RES_WIDTH   = 350
-RES_HEAD    = 2080   # poly beyond the body, 2.0 um contact slot plus 80 nm
-RES_SEGMENT = 125000
-RES_COUNT   = 64     # four 2000 um resistors of 16 segments each
+RING_MARGIN   = 1500
+RING_WIDTH    = 410
+GROUP_GAP     = 2500
+
+RES_PITCH     = 600
+RES_WIDTH     = 350
+RES_HEAD      = 2080    # 2.0 um contact slot and 80 nm of poly beyond it
+RES_SEGMENT   = 125000
+RES_COUNT     = 64      # four 2000 um resistors of 16 segments each
+
+PORTS = ["VDDL", "VSSL", "VSS", "INP", "INN", "OUT", "VBN", "VBNC", "MODE"]
 
 # ------------------------------------------------------------------------------
-# Placement
+# Islands
 # ------------------------------------------------------------------------------
-# Islands are (kind, w, l, source/drain nets, gate nets); widths and lengths in
-# nm. Kinds are n, nl (lvt), p, pw (pmos in its own well) and ntap. A dummy is
-# an island of its own, every terminal on the rail.
+# An island is one diffusion: (kind, w, l, source/drain nets, gate nets), in nm.
+# Kinds are n, nl (lvt), p, pw (pmos in a well of its own), ntap and gap.
+# A dummy gets an island of its own, because one that shared diffusion with a
+# device would have a signal terminal and LVS would keep it.
 
 
 def nmos(w, l, sd, gates):
     return ("n", w, l, sd.split(), gates.split())
 
 
-def pmos(w, l, sd, gates):
-    return ("p", w, l, sd.split(), gates.split())
-
-
 def lvt(w, l, sd, gates):
     return ("nl", w, l, sd.split(), gates.split())
+
+
+def pmos(w, l, sd, gates):
+    return ("p", w, l, sd.split(), gates.split())
 
 
 def dummy(kind, w, l):
@@ -65,15 +72,16 @@ def dummy(kind, w, l):
     return (kind, w, l, [rail, rail], [rail])
 
 
-def gap(width):
-    return ("gap", width, 0, [], [])
-
-
 def ntap(h, net):
     return ("ntap", h, 0, [net], [])
 
 
-# tail sink, 27 fingers of 7.91 um and 6 of 7.905 um make exactly 261 um
+def gap(width):
+    return ("gap", width, 0, [], [])
+
+
+# tail sink
+# 27 fingers of 7.91 um and 6 of 7.905 um make exactly 261 um on the 5 nm grid.
 TAIL_A = [nmos(7910, 2000, "VSSL TAIL " * 9, "VBN " * 17)]
 TAIL_B = [nmos(7910, 2000, "VSSL TAIL " * 5 + "VSSL", "VBN " * 10),
           nmos(7905, 2000, "VSSL TAIL " * 3 + "VSSL", "VBN " * 6)]
@@ -88,7 +96,7 @@ PAIR_BOTTOM = [dummy("nl", 5000, 750),
                    "INN INN INN INN INP INP INP INP"),
                dummy("nl", 5000, 750)]
 
-# nmos mirror and its cascodes, both ABBA
+# nmos mirror and its cascodes, ABBA
 MIRROR = [dummy("n", 5000, 1000),
           nmos(5000, 1000, "mid_p VSS mid_n VSS mid_p", "mirror " * 4),
           dummy("n", 5000, 1000),
@@ -103,12 +111,15 @@ OTA_BIAS = [nmos(8000, 2000, "rep_mid VSS " * 3, "VBN " * 5),
             nmos(5300, 2000, "rep_mid pbias", "VBNC"),
             nmos(8200, 2000, "pcas VSS pcas", "VBN VBN")]
 
-# adaptive cell: followers and sensing devices side by side, lvt
+# followers and sensing devices, lvt
 FOLLOWERS = [dummy("nl", 4000, 1000),
              lvt(4000, 1000, "VDDL REFA VDDL REFB VDDL", "INP INP INN INN"),
              dummy("nl", 4000, 1000),
              lvt(1000, 1000, "SENSEP REFA COMPP REFB SENSEP", "INN INN INP INP"),
              dummy("nl", 1000, 1000)]
+
+# follower kick, in a well on REFA
+KICK = [("pw", 4000, 3000, ["REFA", "REFA"], ["INP"]), gap(400), ntap(4000, "REFA")]
 
 # follower sinks and bias diode
 SINKS = [nmos(2000, 500, "REFA VSS REFB VSS REFA", "NCOMP " * 4),
@@ -119,9 +130,6 @@ SINKS = [nmos(2000, 500, "REFA VSS REFB VSS REFA", "NCOMP " * 4),
 OUTPUTS = [nmos(2000, 500, "NCOMP VSS", "NCOMP"),
            nmos(2000, 500, "BOOSTP VSS NOUT", "NOUT NOUT"),
            nmos(2000, 500, "TAIL VSSL TAIL VSSL TAIL", "NOUT " * 4)]
-
-# follower kick capacitor, in its own well on REFA
-KICK = [("pw", 4000, 3000, ["REFA", "REFA"], ["INP"]), gap(400), ntap(4000, "REFA")]
 
 # folding sources, two rows crossed
 SOURCE_TOP = [dummy("p", 5000, 4000),
@@ -147,14 +155,18 @@ CASCODES = [pmos(5000, 500, "mirror fold_p mirror", "pcas pcas"),
             pmos(5000, 4000, "replica VDDL", "pbias"),
             pmos(1700, 15000, "pcas VDDL", "pcas")]
 
-# adaptive cell: sensing diodes, sampling diode, mode leg
+# sensing diodes, sampling diode, mode leg
 SAMPLING = [pmos(4000, 250, "VDDL NCOMP VDDL COMPP VDDL NCOMP VDDL", "COMPP " * 6),
             pmos(4000, 250, "NOUT VDDL SENSEP VDDL NOUT", "SENSEP " * 4),
             pmos(4000, 250, "SENSEP LOWPOWER " * 3 + "SENSEP", "SENSEP " * 6),
             pmos(4000, 500, "LOWPOWER VDDL", "MODE"),
             pmos(4000, 3000, "VDDL VDDL", "REFB")]
 
-# bands from the bottom up: nmos in a p-tap ring, pmos in an n-tap ring
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Bands from the bottom up, nmos in a p-tap ring and pmos in an n-tap ring. The
+# adaptive cell's two bands face each other across the gap between the rings.
 GROUPS = [
     ("p", [OTA_BIAS, TAIL_B, TAIL_A, MIRROR,
            PAIR_BOTTOM + [gap(800)] + OUTPUTS,
@@ -167,12 +179,6 @@ GROUPS = [
 CHANNEL = ["fold_p", "fold_n", "SENSEP", "COMPP", "NOUT", "BOOSTP", "NCOMP", "TAIL",
            "mirror", "REFA", "REFB", "INP", "VSS", "INN", "OUT", "VDDL", "VSSL",
            "VBN", "VBNC", "pbias", "pcas", "MODE", "NBIAS"]
-PORTS = ["VDDL", "VSSL", "VSS", "INP", "INN", "OUT", "VBN", "VBNC", "MODE"]
-
-X0          = 0
-RING_MARGIN = 1500
-RING_WIDTH  = 410
-GROUP_GAP   = 2500
 
 
 class Drawing:
@@ -181,7 +187,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("kb_core")
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.tracks = []    # [net, y, xs]
+        self.tracks = []    # net, y, x of each via1
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(
@@ -190,47 +196,39 @@ class Drawing:
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.index[layer]).insert(db.Text(text, db.Trans(x, y)))
-
     # --------------------------------------------------------------------------
-    # Device islands
+    # Devices
     # --------------------------------------------------------------------------
-    def contact_column(self, x, y1, y2, x_half=85):
-        """licon, li and mcon down a source/drain strip; returns the mcon span."""
-        count = (y2 - y1 - 120 - 170) // 340 + 1
+    def contacts(self, x, y1, y2):
+        """licon, li and mcon up a strip; returns the lowest mcon edge"""
+        count = (y2 - y1 - 290) // 340 + 1
         span = 340 * count - 170
         start = y1 + (y2 - y1 - span) // 10 * 5
         for k in range(count):
             self.box("licon", x - 85, start + 340 * k, x + 85, start + 340 * k + 170)
-        self.box("li", x - x_half, start - 80, x + x_half, start + span + 80)
+        self.box("li", x - 85, start - 80, x + 85, start + span + 80)
         mcount = (span - 170) // 360 + 1
         mspan = 360 * mcount - 190
         mstart = start + (span - mspan) // 10 * 5
         for k in range(mcount):
             self.box("mcon", x - 85, mstart + 360 * k, x + 85, mstart + 360 * k + 170)
-        return mstart, mstart + mspan
+        return mstart
 
     def island(self, x0, y0, spec):
         kind, w, length, sd, gates = spec
-        pins = []
         if kind == "ntap":
             self.box("tap", x0, y0, x0 + 410, y0 + w)
             self.box("nsdm", x0 - 125, y0 - 125, x0 + 535, y0 + w + 125)
-            low, _ = self.contact_column(x0 + 205, y0, y0 + w)
-            pins.append(("sd", sd[0], x0 + 205, low))
-            return x0 + 410, pins
+            return x0 + 410, [("sd", sd[0], x0 + 205, self.contacts(x0 + 205, y0, y0 + w))]
         assert len(sd) == len(gates) + 1
-        count = len(gates)
-        x_end = x0 + 2 * SD_END + count * length + (count - 1) * SD_GAP
+        pins = []
+        x_end = x0 + 2 * SD_END + len(gates) * length + (len(gates) - 1) * SD_GAP
         self.box("diff", x0, y0, x_end, y0 + w)
         for i, net in enumerate(sd):
-            if i == 0:
-                xc = x0 + 145
-            else:
-                xc = x0 + SD_END + (i - 1) * (length + SD_GAP) + length + 145
-            low, _ = self.contact_column(xc, y0, y0 + w)
-            pins.append(("sd", net, xc, low))
+            xc = x0 + 145 + i * (length + SD_GAP)
+            pins.append(("sd", net, xc, self.contacts(xc, y0, y0 + w)))
+
+        # gate contacts below the diffusion
         for i, net in enumerate(gates):
             left = x0 + SD_END + i * (length + SD_GAP)
             xc = left + length // 2
@@ -244,18 +242,14 @@ class Drawing:
         return x_end, pins
 
     def band(self, y_base, islands):
-        gate_nets = []
-        for spec in islands:
-            for net in spec[4]:
-                if net not in gate_nets:
-                    gate_nets.append(net)
+        """one row of islands: gate tracks below, source and drain tracks above"""
+        gate_nets = list(dict.fromkeys(net for spec in islands for net in spec[4]))
         y0 = y_base + GATE_TRACK + TRACK_PITCH * (len(gate_nets) - 1) + TRACK_WIDTH // 2
         y_top = y0 + max(spec[1] for spec in islands if spec[0] != "gap")
-        x = X0
+        x = 0
         pins = []
-        segments = []    # implant class, left, right
+        segments = []    # implant, left, right
         wells = []
-        mos_right = X0
         for spec in islands:
             if spec[0] == "gap":
                 x += spec[1]
@@ -264,7 +258,6 @@ class Drawing:
             pins += found
             implant = {"n": "n", "nl": "nl", "p": "p", "pw": "p"}.get(spec[0])
             if implant:
-                mos_right = x_end
                 if segments and segments[-1][0] == implant and segments[-1][2] + ISLAND_GAP == x:
                     segments[-1][2] = x_end
                 else:
@@ -272,7 +265,8 @@ class Drawing:
             if spec[0] in ("pw", "ntap"):
                 wells += [x, x_end]
             x = x_end + ISLAND_GAP
-        x_right = x - ISLAND_GAP
+
+        # implants, lvt marker and own well
         for implant, left, right in segments:
             layer = "psdm" if implant == "p" else "nsdm"
             self.box(layer, left - 125, y0 - 125, right + 125, y_top + 125)
@@ -280,70 +274,60 @@ class Drawing:
                 self.box("lvtn", left - 200, y0 - 700, right + 200, y_top + 300)
         if wells:
             self.box("nwell", min(wells) - 400, y0 - 400, max(wells) + 400, y_top + 400)
-        self.box("npc", X0, y0 - 600, mos_right, y0 - 200)
+        self.box("npc", 0, y0 - 600, segments[-1][2], y0 - 200)
 
-        # tracks: gates below, sources and drains above
-        sd_nets = []
-        for _, net, _, _ in [p for p in pins if p[0] == "sd"]:
-            if net not in sd_nets:
-                sd_nets.append(net)
+        # m1 columns up or down to the tracks
+        sd_nets = list(dict.fromkeys(net for role, net, _, _ in pins if role == "sd"))
         gate_y = {net: y0 - GATE_TRACK - TRACK_PITCH * k for k, net in enumerate(gate_nets)}
         sd_y = {net: y_top + SD_TRACK + TRACK_PITCH * k for k, net in enumerate(sd_nets)}
         rows = {}
         for role, net, xc, yc in pins:
-            track_y = gate_y[net] if role == "g" else sd_y[net]
             if role == "g":
+                track_y = gate_y[net]
                 self.box("m1", xc - COLUMN_HALF, track_y - 160, xc + COLUMN_HALF, yc)
             else:
+                track_y = sd_y[net]
                 self.box("m1", xc - COLUMN_HALF, yc - 60, xc + COLUMN_HALF, track_y + 160)
             self.square("via1", xc, track_y, 75)
             rows.setdefault((net, track_y), []).append(xc)
         for (net, track_y), xs in rows.items():
-            self.tracks.append([net, track_y, xs])
+            self.tracks.append((net, track_y, xs))
         top = y_top + SD_TRACK + TRACK_PITCH * (len(sd_nets) - 1) + TRACK_WIDTH // 2
-        return y0, y_top, x_right, top
+        return x - ISLAND_GAP, top
 
     # --------------------------------------------------------------------------
     # Guard rings
     # --------------------------------------------------------------------------
-    def crossbar(self, x1, x2, y, kind):
-        """tap strip across a ring between two bands, for latch-up distance"""
-        implant = "psdm" if kind == "p" else "nsdm"
-        self.box("tap", x1, y - 205, x2, y + 205)
-        self.box("li", x1, y - 205, x2, y + 205)
-        self.box(implant, x1, y - 330, x2, y + 330)
-        for k in range((x2 - x1 - 2 * RING_WIDTH) // 510):
-            cx = x1 + RING_WIDTH + 170 + 510 * k + 85
-            self.square("licon", cx, y, 85)
-
     def ring(self, x1, y1, x2, y2, kind):
         w = RING_WIDTH
+        implant = "psdm" if kind == "p" else "nsdm"
         sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2),
                  (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
-        implant = "psdm" if kind == "p" else "nsdm"
         for a, b, c, d in sides:
-            self.box("tap", a, b, c, d)
-            self.box("li", a, b, c, d)
-            self.box("m1", a, b, c, d)
+            for layer in ("tap", "li", "m1"):
+                self.box(layer, a, b, c, d)
             self.box(implant, a - 125, b - 125, c + 125, d + 125)
-        # contacts along each side, clear of the corners
-        for a, b, c, d in sides:
-            horizontal = (c - a) > (d - b)
-            length = (c - a) if horizontal else (d - b)
-            count = (length - 2 * w) // 510
-            for k in range(count):
-                pos = (a if horizontal else b) + w + 170 + 510 * k
-                if horizontal:
-                    cx, cy = pos + 85, (b + d) // 2
-                else:
-                    cx, cy = (a + c) // 2, pos + 85
+            horizontal = c - a > d - b
+            for k in range(((c - a if horizontal else d - b) - 2 * w) // 510):
+                pos = (a if horizontal else b) + w + 255 + 510 * k
+                cx, cy = (pos, (b + d) // 2) if horizontal else ((a + c) // 2, pos)
                 self.square("licon", cx, cy, 85)
                 self.square("mcon", cx, cy, 85)
 
+    def crossbar(self, x1, x2, y, kind):
+        """tap strip across a ring between two bands"""
+        self.box("tap", x1, y - 205, x2, y + 205)
+        self.box("li", x1, y - 205, x2, y + 205)
+        self.box("psdm" if kind == "p" else "nsdm", x1, y - 330, x2, y + 330)
+        for k in range((x2 - x1 - 2 * RING_WIDTH) // 510):
+            self.square("licon", x1 + RING_WIDTH + 255 + 510 * k, y, 85)
+
     # --------------------------------------------------------------------------
-    # Bias resistor, 80 straight segments in series
+    # Bias resistor
     # --------------------------------------------------------------------------
     def resistor(self, x0, y0):
+        """straight res_high_po_0p35 segments in series; returns both terminals"""
+        # The polyres marker spans exactly the body, which Magic extracts as l.
         top = y0 + RES_SEGMENT
         for i in range(RES_COUNT):
             x = x0 + i * RES_PITCH
@@ -355,12 +339,12 @@ class Drawing:
             if i + 1 < RES_COUNT:
                 y = top if i % 2 == 0 else y0 - 2000
                 self.box("li", x, y, x + RES_PITCH + RES_WIDTH, y + 2000)
-        x_last = x0 + (RES_COUNT - 1) * RES_PITCH + RES_WIDTH
-        self.box("rpm", x0 - 200, y0 - RES_HEAD - 200, x_last + 200, top + RES_HEAD + 200)
-        self.box("psdm", x0 - 200, y0 - RES_HEAD - 200, x_last + 200, top + RES_HEAD + 200)
-        self.box("npc", x0 - 100, y0 - RES_HEAD - 100, x_last + 100, top + RES_HEAD + 100)
+        x_last = x0 + (RES_COUNT - 1) * RES_PITCH
+        self.box("rpm", x0 - 200, y0 - RES_HEAD - 200, x_last + 550, top + RES_HEAD + 200)
+        self.box("psdm", x0 - 200, y0 - RES_HEAD - 200, x_last + 550, top + RES_HEAD + 200)
+        self.box("npc", x0 - 100, y0 - RES_HEAD - 100, x_last + 450, top + RES_HEAD + 100)
         ends = []
-        for x in (x0, x_last - RES_WIDTH):
+        for x in (x0, x_last):
             xc = x + RES_WIDTH // 2
             for k in range(3):
                 self.square("mcon", xc, y0 - 1700 + 500 * k, 85)
@@ -368,9 +352,13 @@ class Drawing:
         return ends
 
 
+# ------------------------------------------------------------------------------
+# Assembly
+# ------------------------------------------------------------------------------
 def build(out):
     draw = Drawing()
 
+    # bands, ring by ring
     rings = []
     bars = []
     rights = []
@@ -379,7 +367,7 @@ def build(out):
         bottom = y
         y += RING_WIDTH + RING_MARGIN
         for islands in bands:
-            _, _, right, top = draw.band(y, islands)
+            right, top = draw.band(y, islands)
             rights.append(right)
             bars.append((top + BAND_GAP // 2, kind))
             y = top + BAND_GAP
@@ -388,15 +376,15 @@ def build(out):
         rings.append((kind, bottom, top))
         y = top + GROUP_GAP
 
-    ring_left = X0 - RING_MARGIN - RING_WIDTH
+    # guard rings, crossed between bands to keep every diffusion near a tap
+    ring_left = -RING_MARGIN - RING_WIDTH
     ring_right = max(rights) + RING_MARGIN + RING_WIDTH
-    ring_x = ring_left + RING_WIDTH // 2
-    ring_nets = []
+    ring_ties = []
     for kind, bottom, top in rings:
         draw.ring(ring_left, bottom, ring_right, top, kind)
         if kind == "n":
             draw.box("nwell", ring_left - 200, bottom - 200, ring_right + 200, top + 200)
-        ring_nets.append(("VSS" if kind == "p" else "VDDL", bottom, top))
+        ring_ties.append(("VSS" if kind == "p" else "VDDL", bottom, top))
     for bar_y, kind in bars:
         draw.crossbar(ring_left, ring_right, bar_y, kind)
 
@@ -405,40 +393,39 @@ def build(out):
     channel_x = {net: channel_right - CHANNEL_PITCH * k for k, net in enumerate(CHANNEL)}
     res_x = channel_right - CHANNEL_PITCH * len(CHANNEL) - 2000 \
         - (RES_COUNT - 1) * RES_PITCH - RES_WIDTH
-    res_ends = draw.resistor(res_x, RES_HEAD + 200)
-    res_lines = [("NBIAS", -1000), ("VDDL", -1600)]
-    for (net, line_y), (xc, yc) in zip(res_lines, res_ends):
+    for (net, line_y), (xc, yc) in zip([("NBIAS", -1000), ("VDDL", -1600)],
+                                       draw.resistor(res_x, RES_HEAD + 200)):
         draw.box("m1", xc - COLUMN_HALF, line_y - 160, xc + COLUMN_HALF, yc)
         draw.square("via1", xc, line_y, 75)
-        draw.tracks.append([net, line_y, [xc]])
+        draw.tracks.append((net, line_y, [xc]))
 
+    # m2 tracks to their channel columns
     count = {}
     for net, _, _ in draw.tracks:
         count[net] = count.get(net, 0) + 1
     routed = {net for net, n in count.items() if n > 1 or net in PORTS}
     assert routed <= set(channel_x), routed - set(channel_x)
-
     spans = {}
-    labelled = set()
     for net, track_y, xs in draw.tracks:
         left, right = min(xs) - 160, max(xs) + 160
         if net in routed:
             xc = channel_x[net]
             left, right = min(left, xc - 185), max(right, xc + 185)
             draw.square("via2", xc, track_y, 100)
+            if net in PORTS and net not in spans:
+                draw.top.shapes(draw.index["m2_label"]).insert(
+                    db.Text(net, db.Trans(xc, track_y)))
             low, high = spans.get(net, (track_y, track_y))
             spans[net] = (min(low, track_y), max(high, track_y))
-            if net in PORTS and net not in labelled:
-                draw.label("m2_label", net, xc, track_y)
-                labelled.add(net)
-        for ring_net, low, high in ring_nets:
-            if net == ring_net and low <= track_y <= high:
-                draw.square("via1", ring_x, track_y, 75)
+        for tie, low, high in ring_ties:
+            if net == tie and low <= track_y <= high:
+                draw.square("via1", ring_left + RING_WIDTH // 2, track_y, 75)
         draw.box("m2", left, track_y - TRACK_WIDTH // 2, right, track_y + TRACK_WIDTH // 2)
+
+    # A column with a single via would fall under the met3 minimum area.
     for net, (low, high) in spans.items():
         xc = channel_x[net]
-        high = max(high, low + 500)
-        draw.box("m3", xc - M3_HALF, low - 165, xc + M3_HALF, high + 165)
+        draw.box("m3", xc - M3_HALF, low - 165, xc + M3_HALF, max(high, low + 500) + 165)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     draw.layout.write(out)
@@ -450,12 +437,11 @@ def render(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    view.load_layer_props(lyp)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 1100)
+    view.save_image(png, 900, 1000)
 
 
 def main():
