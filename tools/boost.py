@@ -40,8 +40,9 @@ def read_corners(path=CONFIG):
     """Corners of the sign-off configuration and the files that it includes."""
     text = tomllib.loads(Path(path).read_text())
     corners = {}
-    if "include" in text:
-        corners.update(read_corners(ROOT / text["include"]))
+    included = text.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        corners.update(read_corners(ROOT / name))
     for entry in text.get("corner", []):
         corners[entry["name"]] = {
             "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"],
