@@ -214,6 +214,104 @@ only 0.51 uA at Vd = -0.15 V and 29 uA at -0.4 V, against 4.2 and 65 uA at tt
 3.6). The falling step at slow still settles in 238 ns, 12 ns inside its
 limit, so this is the first item for the corner work.
 
+3.11 Two Vgs below the input
+----------------------------
+The first cut's sensing chain held a stack top and a replica below each
+midpoint, two lvt Vgs below the input. At 0.8 V in, ss, 1.62 V and 0 C its
+replica shunts sat 335 mV in triode and the boost at 0.15 V was 8 times
+smaller than at tt. The cell was rebuilt around followers. Each sensing
+device (XM5, XM6) sits on an lvt follower of the opposite input (XRB, XRA), so
+its Vgs is the follower's Vgs plus the error, and the chain holds one lvt Vgs
+below the input. The boost at 0.15 V is now 16.9 uA at slow against 23.5 uA
+at tt (``make boost``).
+
+3.12 Sensing current capped by the follower sink
+------------------------------------------------
+With a fixed sink under each follower, the sensing current could not exceed
+the sink's bias. Each follower now also sinks twice the sensed current through
+a copy (XSCA, XSCB), so the onset regenerates. The copy must stay between one
+and about 2.5: a copy near one made the onset slow (fall 166 to 178 ns at tt,
+settle bench), and above 2.5 the rest state runs away.
+
+3.13 Onset lagged behind the output diode
+-----------------------------------------
+The sink copy first came from the heavily loaded output diode and lagged by
+tens of ns. It now has its own small diode (XMPC).
+
+3.14 Line pushed back on the falling step
+-----------------------------------------
+A kick capacitor that coupled REFB to the line pushed the line back during the
+falling step. REFB now sits on a capacitor to VDDL (XCKB), and REFA is coupled
+to V1 (XCKA), so a falling input drags REFA down at once. NMOS gate
+capacitors sat near threshold and kicked weakly (slow fall up to 222 ns over
+mismatch, 3.7% overshoot at cross_hot), so both are PMOS gates held in
+accumulation or inversion. A kit MIM capacitor was tried first and dropped,
+because the specification's devices are the three MOS types and res_high_po.
+
+3.15 Boost sweep disagreed with sign-off
+----------------------------------------
+``make boost`` ran without the ngspice start-up options that signoff uses
+(ngbehavior=hsa and the skipped model checks), which change the handling of nf
+and the model binning. With those lines and without them, the same sizes
+settled in 149 and 178 ns or in 181 and 154 ns (rise and fall at tt). The tool
+now writes the same start-up lines.
+
+3.16 Rest current raised by DIBL
+--------------------------------
+Short PMOS diodes and their copies differ in DIBL, which raised the rest copy
+ratio 1.5 to 3-fold and brought the rest state near runaway. With L=0.15 the
+tail rested at 6 to 14 uA. The sampling diodes and copies are w=8 l=0.25. At
+the fast corner (1.98 V) the rest boost is still 1.3 to 1.9 uA, so the tail
+rests at 6.4 to 7.3 uA there. No row holds the tail away from tt.
+
+3.17 lvt PMOS outside the device set
+------------------------------------
+An lvt sampling PMOS gave the most headroom above the followers' sources, but
+pfet_01v8_lvt is not one of the specification's devices. The sampling diodes
+are short, wide regular PMOS (W/L 32), which keep the followers in saturation
+at 1.2 V in, 1.62 V, ss and 0 C.
+
+3.18 Overshoot from the mirror gate
+-----------------------------------
+After the first rebuild the falling step overshot 12 to 19% at cross_hot. The
+OTA's NMOS mirror gate rose to 1.09 V during the falling slew and recovered
+slowly, so the boost's end was followed by a late push. Driving the OTA legs
+straight from the sensing diode also overshot, because those short legs varied
+with the folding node. The mirror is now w=10 l=1 with wider cascodes, and the
+legs hang on their own diode (XMBD) behind an NMOS copy. The fast overshoot is
+0.44% at most over the five CI corners and the mismatch samples (settle bench).
+
+3.19 Margins at ff and 105 C
+----------------------------
+A leak through an lvt mode leg left -9 mV at ff and 105 C (the leg was
+removed), the low-power diode kept 34 mV (the sampling unit's W/L was
+lowered), and the output cascode kept 37 mV at 1.2 V out and 1.62 V (the
+cascode-gate diode was widened to w=1.7). Raising the folding nodes further
+slowed the fall by 14 to 20 ns, so the width is a compromise. The least margin
+of kb_ota and kb_adapt is now 64.3 mV (Xcascode_n, stab bench, cross_hot,
+1.2 V in).
+
+3.20 Fall spread from the boost legs
+------------------------------------
+A 10% mismatch between the two OTA boost legs spreads the fall by about
+15 ns. Legs four times larger did not reduce it, so they were kept small.
+
+3.21 Boost outlives the error
+-----------------------------
+The boost falls through 4 uA 15 to 22 ns after the error has closed to the
+level where the static curve gives 4 uA at tt, slow and cross_cold, 27 to
+30 ns at cross_hot and 33 to 46 ns at fast (``make boost``, cell step), against
+5 ns. The sink-copy loop keeps a gain near one while the boost decays. A copy
+of 1.5, no capacitor on REFB, and no kick capacitors at all each left 10 to
+30 ns and slowed the settling. The overshoot that the late boost causes is
+0.44% at most, and the item is open.
+
+3.22 OTA current above its budget
+---------------------------------
+The OTA drew 10.7 uA with nine-unit folding sources. Seven units bring it to
+8.6 uA at tt, still above the 7 uA budget. The total quiescent current is
+32.4 uA at tt (iq bench).
+
 4. Integration
 ==============
 
