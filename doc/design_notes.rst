@@ -328,3 +328,56 @@ The trim bench set the temperature and then called reset, which restored the
 header's 27 C, so every temperature point was the same and the drift read
 0%. The temperature is now set after the reset, and the run log shows each
 temperature.
+
+5. Layout
+=========
+
+kb_core is drawn by ``make layout`` and checked by signoff's drc, lvs and pex
+on an analog configuration that lists kb_core alone. The NMOS devices sit in
+bands inside one p-tap ring and the PMOS devices in an n-tap ring above it.
+The bias resistor (64 straight res_high_po_0p35 segments of 125 um) is placed
+to the left, with a channel of vertical met3 between it and the rings. Each
+band has its gate tracks below and its source and drain tracks above, in met2.
+The drawn core is shown in kb_core_layout.png.
+
+5.1 Latch-up distance
+---------------------
+With guard rings only, Magic found N diffusion more than 15 um from a p-tap
+(LU.2, 22 places) and P diffusion more than 15 um from an n-tap (LU.3, 5
+places) in the middle bands. A tap strip now crosses each ring between two
+bands.
+
+5.2 Channel stub under the met3 area
+------------------------------------
+A port net with a single track got a channel column no longer than its via,
+0.11 um2 of met3 against the 0.24 um2 minimum. Every column is now drawn at
+least 0.5 um longer than its vias.
+
+5.3 Wiring on the folding and sensing nodes
+-------------------------------------------
+The first floorplan put the cell's NMOS at the bottom of the stack, its PMOS
+at the top and the channel right of the widest band. The extraction gave 83
+and 85 fF on the folding nodes and 45 fF on SENSEP, against 5 and 3 fF
+estimated. The narrow bands were merged, the cell's NMOS and PMOS bands now
+face each other across the gap between the rings, and the channel was moved
+to the left, where every band starts. The same nodes now carry 49, 50 and
+32 fF, and the whole core 878 fF of wiring (pex, layout).
+
+The fast-mode settling of the extracted core stays inside its 250 ns limit at
+the three locked corners, as the table shows (``signoff sim`` of the scratch
+configuration with the settle deck and the other blocks as schematics).
+
+======  ====================  ===================
+corner  schematic, no wiring  extracted layout
+======  ====================  ===================
+tt      136.5 ns              135.9 ns
+slow    176.2 ns              195.6 ns
+fast    89.9 ns               79.5 ns
+======  ====================  ===================
+
+5.4 Saturation margin on the extracted core
+-------------------------------------------
+The settle bench prints -713 mV at tt on the extracted core. It comes from the
+mode switch XMSW in triode, which the margin check exempts by its schematic
+name, while the extraction renumbers it (X187). The figure is therefore only
+meaningful on the schematic.
