@@ -90,7 +90,8 @@ make test
 ```
 
 `make boost CORNER=tt` sweeps the adaptive cell, and `make signoff` runs the
-whole sign-off. `.ci/run` installs the Python packages in a private
+whole sign-off. `make layout` draws the core into `build/kb_core.gds`, and
+`make layout-png` also renders `doc/kb_core_layout.png`. `.ci/run` installs the Python packages in a private
 environment, runs the tests, runs `signoff run` on every configuration in
 `signoff/` and prints the open items.
 
@@ -114,8 +115,9 @@ The top cell is `kb_top` in `cells/kb_top.spice`. Its ports are listed below.
 ## 5. Tools
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11
-with the packages in `requirements.txt`, and `signoff`, the sign-off command
-installed on the machine. `signoff` judges every row of the specification's
+with the packages in `requirements.txt`, a Python with KLayout's module for
+the layout (`PYTHON_EXE`, by default `/opt/eda/bin/python3`), and `signoff`,
+the sign-off command installed on the machine. `signoff` judges every row of the specification's
 limits. Only a run whose last line is SIGNOFF PASS is signed off. This
 revision ends with SIGNOFF OPEN, because the items in `signoff/pending` are
 still open.
@@ -131,5 +133,6 @@ The repository is laid out as follows.
 | korebias/ | measurement, trim script and trim testbench (Python) |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
 | tools/boost.py | adaptive cell sweep and step (`make boost`) |
+| layout/kb_core.py | the drawn core, kb_ota and kb_adapt (`make layout`) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review record, design notes, boost plot |
+| doc/ | design review record, design notes, boost plot, core layout picture |
