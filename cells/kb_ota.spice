@@ -16,8 +16,8 @@ Xinn       fold_n  INN     TAIL    VSS   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0
 Xtail      TAIL    VBN     VSSL    VSS   sky130_fd_pr__nfet_01v8      w=261  l=2    nf=33 ad=75.69 as=75.69 pd=541.14 ps=541.14 $ 3.8 uA static, the rest boost brings it to 4 uA
 
 * folding sources
-Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=35   l=4    nf=7  ad=10.15 as=10.15 pd=74.03 ps=74.03  $ 7 units, 3.4 uA, area for offset
-Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=35   l=4    nf=7  ad=10.15 as=10.15 pd=74.03 ps=74.03  $ twin of Xsource_p
+Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=70   l=4    nf=14 ad=20.3  as=20.3  pd=148.12 ps=148.12 $ 14 units, 3.8 uA, low Vdsat leaves the cascode its margin
+Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=70   l=4    nf=14 ad=20.3  as=20.3  pd=148.12 ps=148.12 $ twin of Xsource_p
 
 * boost legs
 Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ 5 sampling units, about the tail boost
@@ -41,10 +41,10 @@ Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1
 Xrep_sink  rep_mid VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=40   l=2    nf=5  ad=11.6  as=11.6  pd=82.9  ps=82.9   $ 0.5 uA from VBN
 Xrep_ncas  pbias   VBNC    rep_mid VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=2    nf=1  ad=1.54  as=1.54  pd=11.18 ps=11.18
 Xrep_pcas  pbias   pcas    replica VDDL  sky130_fd_pr__pfet_01v8      w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ density of Xcascode_p
-Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=5    l=4    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ one folding source unit
+Xrep_src   replica pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=4    nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ two folding source units
 
 * cascode gate
 Xcas_sink  pcas    VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=16.4 l=2    nf=2  ad=4.756 as=4.756 pd=33.96 ps=33.96  $ 0.22 uA
-Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=1.7  l=15   nf=1  ad=0.49  as=0.49  pd=3.98  ps=3.98   $ splits 0.42 V between folding source and cascode at 1.2 V out
+Xcas_diode pcas    pcas    VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=3    l=15   nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ splits 0.42 V between folding source and cascode at 1.2 V out, 1.62 V
 
 .ends kb_ota

@@ -131,7 +131,7 @@ OUTPUTS = [nmos(2000, 500, "NCOMP VSS", "NCOMP"),
            nmos(2000, 500, "BOOSTP VSS NOUT", "NOUT NOUT"),
            nmos(2000, 500, "TAIL VSSL TAIL VSSL TAIL", "NOUT " * 4)]
 
-# folding sources, two rows crossed
+# folding sources, four rows crossed
 SOURCE_TOP = [dummy("p", 5000, 4000),
               pmos(5000, 4000, "VDDL fold_p VDDL fold_n VDDL fold_p VDDL fold_n",
                    "pbias " * 7),
@@ -152,8 +152,8 @@ BOOST = [dummy("p", 2000, 500),
 CASCODES = [pmos(5000, 500, "mirror fold_p mirror", "pcas pcas"),
             pmos(5000, 500, "OUT fold_n OUT", "pcas pcas"),
             pmos(2000, 500, "pbias replica", "pcas"),
-            pmos(5000, 4000, "replica VDDL", "pbias"),
-            pmos(1700, 15000, "pcas VDDL", "pcas")]
+            pmos(5000, 4000, "VDDL replica VDDL", "pbias pbias"),
+            pmos(3000, 15000, "pcas VDDL", "pcas")]
 
 # sensing diodes, sampling diode, mode leg
 SAMPLING = [pmos(4000, 250, "VDDL NCOMP VDDL COMPP VDDL NCOMP VDDL", "COMPP " * 6),
@@ -172,7 +172,7 @@ GROUPS = [
            PAIR_BOTTOM + [gap(800)] + OUTPUTS,
            PAIR_TOP + [gap(800)] + SINKS,
            FOLLOWERS + [gap(1500)] + KICK]),
-    ("n", [BOOST + SAMPLING, CASCODES, SOURCE_BOTTOM, SOURCE_TOP]),
+    ("n", [BOOST + SAMPLING, CASCODES, SOURCE_BOTTOM, SOURCE_TOP, SOURCE_TOP, SOURCE_BOTTOM]),
 ]
 
 # channel columns, nearest the rings first
