@@ -20,8 +20,8 @@ Xsource_p  fold_p  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=70   l=4
 Xsource_n  fold_n  pbias   VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=70   l=4    nf=14 ad=20.3  as=20.3  pd=148.12 ps=148.12 $ twin of Xsource_p
 
 * boost legs
-Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ 5 sampling units, about the tail boost
-Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=5  ad=2.9   as=2.9   pd=22.9  ps=22.9    $ twin of Xboost_p
+Xboost_p   fold_p  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=12   l=0.5  nf=6  ad=3.48  as=3.48  pd=27.48 ps=27.48   $ 6 leg units, above the tail boost so neither fold starves
+Xboost_n   fold_n  BOOSTP  VDDL    VDDL  sky130_fd_pr__pfet_01v8      w=12   l=0.5  nf=6  ad=3.48  as=3.48  pd=27.48 ps=27.48   $ twin of Xboost_p
 
 * pmos cascodes
 Xcascode_p mirror  pcas    fold_p  VDDL  sky130_fd_pr__pfet_01v8      w=10   l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16  $ short L, folding pole near 0.5 GHz

@@ -143,8 +143,8 @@ SOURCE_BOTTOM = [dummy("p", 5000, 4000),
 
 # boost legs, interdigitated, and their diode
 BOOST = [dummy("p", 2000, 500),
-         pmos(2000, 500, "fold_p VDDL fold_n VDDL fold_p VDDL fold_n VDDL fold_p VDDL fold_n",
-              "BOOSTP " * 10),
+         pmos(2000, 500, "fold_p VDDL fold_n VDDL fold_p VDDL fold_n VDDL fold_p VDDL fold_n VDDL fold_p",
+              "BOOSTP " * 12),
          pmos(2000, 500, "BOOSTP VDDL", "BOOSTP"),
          dummy("p", 2000, 500)]
 
