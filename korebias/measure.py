@@ -246,6 +246,11 @@ EXEMPT = [
     (r"^m\.xt\.xc\.xa\.xmsw\.", "mode switch, in triode when on"),
 ]
 
+# The extracted core is flat and its devices are renumbered, so there its
+# switches are found by the static pin on their gate.
+EXEMPT_GATES = {"MODE": "mode switch, in triode when on"}
+CORE = ("kb_core", "m.xt.xc.")
+
 
 def read_show(path):
     """Per device: vds, vdsat and id, from ngspice 'show all : vds vdsat id' output."""
@@ -269,11 +274,41 @@ def read_show(path):
     return devices
 
 
-def least_margin(folder):
+def gated_switches(netlist):
+    """Device name prefixes of the core's instances whose gate is a static pin in EXEMPT_GATES."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasureError(f"{path}: netlist missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    cell, prefix = CORE
+    inside = False
+    found = set()
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(fields) > 5 and fields[2] in EXEMPT_GATES:
+            found.add(f"{prefix}{keyword}.")
+    return found
+
+
+def least_margin(folder, netlist=None):
     """Least |vds| - |vdsat| (V) over every conducting device not exempt by design."""
     files = sorted(Path(folder).glob("show*.txt"))
     if not files:
         raise MeasureError(f"{folder}: no device report")
+    switches = gated_switches(netlist) if netlist else set()
     least = None
     for path in files:
         devices = read_show(path)
@@ -281,6 +316,8 @@ def least_margin(folder):
             raise MeasureError(f"{path}: no devices")
         for name, values in devices.items():
             if any(re.search(pattern, name) for pattern, _ in EXEMPT):
+                continue
+            if any(name.startswith(switch) for switch in switches):
                 continue
             if set(values) != {"vds", "vdsat", "id"}:
                 raise MeasureError(f"{path}: incomplete values for {name}")
@@ -295,7 +332,7 @@ def least_margin(folder):
 
 
 def print_margin(folder):
-    margin, name, source = least_margin(folder)
+    margin, name, source = least_margin(folder, os.environ.get("SIGNOFF_NETLIST"))
     print(f"sat_margin_mv = {margin * 1e3:.1f}")
     print(f"least saturation margin at {name} in {source}")
 

@@ -222,6 +222,27 @@ def test_margin_skips_switches_and_off_devices(cases, tmp_path):
     assert name.startswith("m.xt.xr.xm2")
 
 
+def test_extracted_mode_switch_is_found_by_its_gate(cases, tmp_path):
+    assert measure.gated_switches(cases / "extracted_core.spice") == {"m.xt.xc.x36."}
+    shutil.copy(cases / "show_extracted.txt", tmp_path / "show_fast.txt")
+    margin, name, _ = measure.least_margin(tmp_path, cases / "extracted_core.spice")
+    assert margin == pytest.approx(0.1)
+    assert name.startswith("m.xt.xc.x204.")
+
+
+def test_extracted_switch_counts_without_the_netlist(cases, tmp_path):
+    shutil.copy(cases / "show_extracted.txt", tmp_path / "show_fast.txt")
+    margin, name, _ = measure.least_margin(tmp_path)
+    assert margin == pytest.approx(5.8e-05 - 0.713)
+    assert name.startswith("m.xt.xc.x36.")
+
+
+def test_missing_netlist_fails(cases, tmp_path):
+    shutil.copy(cases / "show_extracted.txt", tmp_path / "show_fast.txt")
+    with pytest.raises(MeasureError):
+        measure.least_margin(tmp_path, tmp_path / "absent.spice")
+
+
 def test_margin_fails_without_reports(tmp_path):
     with pytest.raises(MeasureError):
         measure.least_margin(tmp_path)
