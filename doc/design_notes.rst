@@ -142,6 +142,30 @@ In a .noise loop, ``setplot noise1`` kept reading the first pass's spectrum,
 so every input level looked alike. Each pass now starts with ``destroy all``,
 and the signoff noise bench runs a single point at 100 kHz.
 
+2.8 Output cascode at a crossing
+-------------------------------
+The first ``make crossings`` run found the output cascode with 36 mV of margin
+at 1.2 V out in the stab bench at ff, low passives, 1.62 V and 105 C (47 mV
+with fs at 105 C). The folding source and the cascode share 0.42 V there, and
+a wider cascode-gate diode alone would have taken the margin from the source.
+The folding sources now have 14 units (w=70 l=4) with a two-unit replica, so
+their saturation voltage falls, and the cascode-gate diode is w=3. The least
+margin in the stab bench at those two crossings is now 84 and 100 mV
+(``signoff sim`` of the crossings configuration, schematic). The nominal slow
+fall grew by about 5 ns.
+
+2.9 Starved fold with a mismatched leg
+--------------------------------------
+On the extracted core, one mismatch sample of five at slow and at cross_cold
+overshot the rising step by 8 to 9% in both modes. With each boost leg about
+equal to the tail boost, a sample whose leg came out below the tail's boost
+starved the folding branch on the pair's side, the NMOS mirror turned off, and
+its gate recovered only after the line had passed its target. Each leg now has
+six units, about 1.2 times the tail boost, so neither branch ever starves. The
+fast overshoot over the mismatch samples is 0.23% at most, and the slowest
+falling sample at slow went from 224 ns to 250 ns (settle bench, extracted
+layout, 5 samples at tt, slow, cross_hot and cross_cold).
+
 3. Adaptive cell
 ================
 
@@ -379,5 +403,7 @@ fast    89.9 ns               79.5 ns
 -------------------------------------------
 The settle bench prints -713 mV at tt on the extracted core. It comes from the
 mode switch XMSW in triode, which the margin check exempts by its schematic
-name, while the extraction renumbers it (X187). The figure is therefore only
-meaningful on the schematic.
+name, while the extraction renumbers it. The check now reads the netlist that
+signoff simulates and also exempts every device of the core whose gate is the
+MODE pin. The least margin on the extracted core is then 59 mV, at the fast
+corner (settle, stab and iq benches, ``signoff sim`` at the five CI corners).
