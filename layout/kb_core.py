@@ -160,7 +160,7 @@ SAMPLING = [pmos(4000, 250, "VDDL NCOMP VDDL COMPP VDDL NCOMP VDDL", "COMPP " * 
             pmos(4000, 250, "NOUT VDDL SENSEP VDDL NOUT", "SENSEP " * 4),
             pmos(4000, 250, "SENSEP LOWPOWER " * 3 + "SENSEP", "SENSEP " * 6),
             pmos(4000, 500, "LOWPOWER VDDL", "MODE"),
-            pmos(4000, 3000, "VDDL VDDL", "REFB")]
+            pmos(3000, 3000, "VDDL VDDL VDDL", "REFB REFB")]
 
 # ------------------------------------------------------------------------------
 # Floorplan
