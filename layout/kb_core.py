@@ -119,7 +119,7 @@ FOLLOWERS = [dummy("nl", 4000, 1000),
              dummy("nl", 1000, 1000)]
 
 # follower kick, in a well on REFA
-KICK = [("pw", 4000, 3000, ["REFA", "REFA", "REFA"], ["INP", "INP"]), gap(400), ntap(4000, "REFA")]
+KICK = [("pw", 4000, 4000, ["REFA", "REFA", "REFA"], ["INP", "INP"]), gap(400), ntap(4000, "REFA")]
 
 # follower sinks and bias diode
 SINKS = [nmos(2000, 500, "REFA VSS REFB VSS REFA", "NCOMP " * 4),
