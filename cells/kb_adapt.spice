@@ -23,8 +23,10 @@ XM5C  COMPP  V1     REFB   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1    nf=1 ad
 * REFB to the line instead pushed the line back during the falling step.
 * XCKA is a PMOS in its own well on REFA, accumulated because V1 stays one
 * Vgs above REFA. An NMOS gate there sat near threshold and kicked weakly.
-XCKA  REFA   V1     REFA   REFA sky130_fd_pr__pfet_01v8     w=8   l=4    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 32 um2, about 270 fF
-XCKB  VDDL   REFB   VDDL   VDDL sky130_fd_pr__pfet_01v8     w=6   l=3    nf=2 ad=1.74  as=1.74  pd=13.16 ps=13.16 $ same size, inverted at 0.8 V in
+* XCKB grows with XCKA. With the larger kick on REFA and a 100 fF hold on REFB,
+* a low-power rising step started late and overshot by 3 to 4%.
+XCKA  REFA   V1     REFA   REFA sky130_fd_pr__pfet_01v8     w=8   l=4    nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ 32 um2, about 270 fF, starts the fall on the wired core
+XCKB  VDDL   REFB   VDDL   VDDL sky130_fd_pr__pfet_01v8     w=6   l=3    nf=2 ad=1.74  as=1.74  pd=13.16 ps=13.16 $ 18 um2, inverted at 0.8 V in, keeps the rise onset in step
 
 * ------------------------------------------------------------------------------
 * Follower sinks

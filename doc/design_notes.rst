@@ -381,3 +381,16 @@ The settle bench prints -713 mV at tt on the extracted core. It comes from the
 mode switch XMSW in triode, which the margin check exempts by its schematic
 name, while the extraction renumbers it (X187). The figure is therefore only
 meaningful on the schematic.
+
+5.5 Late onset of the extracted fall
+------------------------------------
+On the extracted core the fast falling step at slow ran at tail rate for its
+first 50 to 65 ns and settled in 206 ns, and in 250 ns in the worst mismatch
+sample. The wiring loads the sink-copy loop and the sensing node with 20 to
+33 fF each, so the regenerative onset starts later than on the schematic. The
+kick capacitor XCKA was raised from 12 to 32 um2, which drags REFA further down
+with the input. With XCKA alone at 24 um2 the low-power rising step overshot
+by 3.8% in one sample at cross_cold, so the hold capacitor XCKB was raised
+from 12 to 18 um2 with it. The slow fall is now 190 ns, and 217 ns in the
+worst sample (``signoff sim signoff/korebias.toml settle``, extracted layout).
+At 40 um2 the worst sample rose again to 221 ns.
