@@ -119,7 +119,7 @@ FOLLOWERS = [dummy("nl", 4000, 1000),
              dummy("nl", 1000, 1000)]
 
 # follower kick, in a well on REFA
-KICK = [("pw", 4000, 3000, ["REFA", "REFA"], ["INP"]), gap(400), ntap(4000, "REFA")]
+KICK = [("pw", 4000, 4000, ["REFA", "REFA", "REFA"], ["INP", "INP"]), gap(400), ntap(4000, "REFA")]
 
 # follower sinks and bias diode
 SINKS = [nmos(2000, 500, "REFA VSS REFB VSS REFA", "NCOMP " * 4),
@@ -160,7 +160,7 @@ SAMPLING = [pmos(4000, 250, "VDDL NCOMP VDDL COMPP VDDL NCOMP VDDL", "COMPP " * 
             pmos(4000, 250, "NOUT VDDL SENSEP VDDL NOUT", "SENSEP " * 4),
             pmos(4000, 250, "SENSEP LOWPOWER " * 3 + "SENSEP", "SENSEP " * 6),
             pmos(4000, 500, "LOWPOWER VDDL", "MODE"),
-            pmos(4000, 3000, "VDDL VDDL", "REFB")]
+            pmos(3000, 3000, "VDDL VDDL VDDL", "REFB REFB")]
 
 # ------------------------------------------------------------------------------
 # Floorplan
