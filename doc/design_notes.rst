@@ -162,9 +162,10 @@ equal to the tail boost, a sample whose leg came out below the tail's boost
 starved the folding branch on the pair's side, the NMOS mirror turned off, and
 its gate recovered only after the line had passed its target. Each leg now has
 six units, about 1.2 times the tail boost, so neither branch ever starves. The
-fast overshoot over the mismatch samples is 0.23% at most, and the slowest
-falling sample at slow went from 224 ns to 250 ns (settle bench, extracted
-layout, 5 samples at tt, slow, cross_hot and cross_cold).
+fast overshoot over the mismatch samples fell to 0.23% at most, but the
+slowest falling sample at slow went from 224 to 249.7 ns (settle bench,
+extracted layout, 5 samples at tt, slow, cross_hot and cross_cold), which
+note 5.5 recovers.
 
 3. Adaptive cell
 ================
@@ -322,13 +323,14 @@ A 10% mismatch between the two OTA boost legs spreads the fall by about
 
 3.21 Boost outlives the error
 -----------------------------
-The boost falls through 4 uA 15 to 22 ns after the error has closed to the
-level where the static curve gives 4 uA at tt, slow and cross_cold, 27 to
-30 ns at cross_hot and 33 to 46 ns at fast (``make boost``, cell step), against
-5 ns. The sink-copy loop keeps a gain near one while the boost decays. A copy
+The boost falls through 4 uA 15.5 to 22.3 ns after the error has closed to
+the level where the static curve gives 4 uA at tt, slow and cross_cold, 28 to
+31 ns at cross_hot and 36 to 50 ns at fast (``make boost``, cell step, with
+the kick capacitors of note 5.5), against 5 ns. The sink-copy loop keeps a gain near one while the boost decays. A copy
 of 1.5, no capacitor on REFB, and no kick capacitors at all each left 10 to
 30 ns and slowed the settling. The overshoot that the late boost causes is
-0.44% at most, and the item is open.
+below 1% at every CI corner and over the mismatch samples (settle bench), and
+the item is open.
 
 3.22 OTA current above its budget
 ---------------------------------

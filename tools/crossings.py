@@ -130,7 +130,9 @@ def report(results):
         lines += [f"   * - {crossing['name']}", f"     - {crossing['about']}"]
 
     lines += ["", "2. Results", "----------", "",
-              "Each verdict names the netlist that gave it, and the commands are listed with each bench.",
+              "kb_core is simulated from its extracted layout and the other blocks from their",
+              "schematics. The verdicts are signoff's own words, which say 'schematic' for every",
+              "block of a models configuration. The commands are listed with each bench.",
               f"The least saturation margin is held to the {SATURATION_RULE_MV} mV design rule.", ""]
     misses = []
     for number, ((bench, blocks), runs) in enumerate(results.items(), start=1):
