@@ -12,9 +12,10 @@ korebias design review record
 The plan was read and recomputed before any circuit existed, by hand and
 without simulation. Each finding below is a case that breaks the plan as first
 written, with its severity, the change made, and the run that shows the change
-working. Results are from the schematic in the run ``signoff run
-signoff/korebias.toml`` of this revision, by bench name, unless stated
-otherwise.
+working. Results in this section and the next are from the schematic in the
+run ``signoff run signoff/korebias.toml`` of the first cut, at tt, slow and
+fast, by bench name, unless stated otherwise. Section 3 gives the figures of
+the current revision.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +166,134 @@ A second reading of the plan, again without simulation, gave the cases below.
        for matching.
      - trim, steps and startup read both outputs; trimmed error over 10
        samples within 1.0%, met
+
+3. Review of the first cut
+==========================
+
+The first cut was run at the crossings and at two crossed corners (ff with
+high passives, 1.62 V, 105 C, and ss with low passives, 1.62 V, 0 C), and the
+revised plan was then recomputed by hand. The cases below came out of both.
+Results are from the CI run of this revision (``.ci/run``, which runs
+``signoff run`` on both configurations) unless another command is named.
+kb_core is simulated from its extracted layout there. The adaptive cell was
+rebuilt around followers to meet findings 15 and 16, and that rebuilt cell has
+not yet had a separate review reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The untrimmed spread does not fit the trim window. At ff with high
+       passives the reset-code output is 16.3% low, code 30 is chosen, and
+       5 of 10 mismatch samples need code 35. At ss with low passives it is
+       22.5% high and one sample needs code -1. Mismatch sigma at the reset
+       code was about 4%, and the unit in moderate inversion moved I0 about
+       3.5% with the MOS corner.
+     - blocks trim_spare at the crossed corners
+     - cross_hot and cross_cold are CI corners. The core resistor is
+       res_high_po_2p85, the unit is in weak inversion with 288 um2, the
+       PMOS mirror and trim copy are 512 um2 twins, and the nominal sits
+       1.2% high. Own rows hold the trim over 10 samples at both crossed
+       corners.
+     - trim at five corners: trimmed error -0.35 to +0.84%, at least 4
+       spare codes (cross_cold), untrimmed -12.1 to +20.2%. Over 10 samples
+       at cross_hot and cross_cold: -1.47 to +1.13%, at least 3 spare codes.
+       Met. Reset-code sigma 0.70% over 20 samples at tt (``signoff sim``)
+   * - 15
+     - The boost outlives the error on the falling step. At ff with high
+       passives, 1.62 V and 105 C the line passes 0.8 V by 6.2% (up to 12.4%
+       over 5 samples), because the falling side's midpoint discharges only
+       through the weak stack bottom.
+     - blocks overshoot_fast at a crossed corner
+     - Sensing devices on followers of the opposite input, with a kick
+       capacitor that drags the falling follower down, and a smaller NMOS
+       mirror in the OTA whose gate recovers after the slew. Own row holds
+       the fast overshoot over 5 samples at slow, cross_hot and cross_cold.
+     - settle: fast overshoot 0.83% worst at five corners, 0.50% worst
+       over the samples at slow, cross_hot and cross_cold. Met. The boost
+       still falls 15.5 to 50.1 ns after the error closes, against 5 ns
+       (``make boost``), listed in signoff/pending
+   * - 16
+     - The slow falling step has 12 ns of margin before any layout
+       parasitic. Two lvt Vgs below a 0.8 V input leave the replica shunts
+       335 mV in triode, and the boost at 0.15 V falls 8-fold against tt.
+     - risks settle_fall once drawn
+     - One lvt Vgs below the input (a follower of the opposite input under
+       each sensing device). Schematic target of 208 ns at every CI corner.
+     - settle: slow fall 190.4 ns on the extracted core, 216.5 ns worst
+       over the samples. Met. ``make boost``: 16.9 uA at 0.15 V at slow
+       against 23.5 uA at tt. The 208 ns schematic target is missed by one
+       slow sample (211.9 ns), listed in signoff/pending
+   * - 17
+     - Mismatch rows at tt only, where the margins are widest. Over 5
+       samples the fall reached 217.4 ns at ss with low passives, and every
+       failing overshoot sample was at a crossed corner.
+     - row too weak
+     - Own mismatch rows of fast settling at tt, slow, cross_hot and
+       cross_cold, and of fast overshoot at slow, cross_hot and cross_cold.
+     - settle_rise_mismatch and settle_fall_mismatch, 20 samples: 172.4
+       and 216.5 ns worst. Met
+   * - 18
+     - The 50 mV saturation rule is missed. Least margins -335.7 mV (replica
+       shunt, 0.8 V in, slow), -110 mV (foot follower, 1.2 V in, ff at
+       1.62 V) and -47 mV (start-up bench, ff with high passives).
+     - design rule
+     - The replica chain and foot follower are gone with the new cell. Every
+       bench prints its least margin, and the exemptions are the trim
+       switches, the start-up sense copy and the mode switch.
+     - least margin 59 mV on the extracted core at the five CI corners
+       (settle, stab and iq through ``signoff sim``), and at least 50 mV at
+       every crossing (doc/crossings.rst)
+   * - 19
+     - Once the boost is mended, a fault that leaves fast mode with the
+       low-power boost may miss no settling row, because a quarter of the
+       new boost still settles a step in about 200 to 240 ns.
+     - would fail the faults check
+     - The mode_dead fault is not planted yet. It will name a row on the
+       ratio of the fast and low-power peak boost currents.
+     - not built yet; listed in signoff/pending
+   * - 20
+     - Stale trim constants. A script written with F = 48 picks code 3 for
+       a part 25% high, 2.4% high before the supply and array terms, where
+       code 2 gives +0.7%.
+     - risks iref_trim
+     - F = 56 in the trim script and in the fixed leg, and a test that reads
+       the fixed leg's finger count from the netlist.
+     - pytest, test_fixed_units_match_the_fixed_leg, passed
+   * - 21
+     - The MOS-corner share of the spread looked partly PMOS: ss against sf
+       and fs against ff gave about 2.2%, and with the resistor's 1.33 the
+       spread's ratio equalled the window's 1.49.
+     - risks trim_spare
+     - I0, the trim copy, IREF and IOUT were printed at tt, ss, ff, sf and
+       fs with nominal passives. The shift sat in I0 alone and followed the
+       poly width that the ss and ff files shift, which the 0.35 um core
+       resistor followed. The wide resistor and the weak-inversion unit hold
+       the MOS corners to -0.52% to +0.50%.
+     - ``signoff sim`` of a scratch configuration with tt, ss, ff, sf and
+       fs at 27 C and 1.80 V: reset-code output within -0.52% and +0.50%.
+       Met
+   * - 22
+     - Same as 17 for the trim. At ff with high passives, 5 of 10 trim
+       samples need code 35.
+     - row too weak
+     - Own rows of the trimmed error and the spare codes over 10 samples at
+       cross_hot and cross_cold, and of the largest step at tt, cross_hot
+       and cross_cold.
+     - iref_trim_mismatch_crossed -1.47 to +1.13%, trim_spare_mismatch 3
+       codes, trim_step_max_mismatch 1.85%, 10 samples each. Met
+   * - 23
+     - The settling budget was kind in two terms. The slew phase over a
+       log-linear boost takes about 35 ns, not 20 ns, and gm is 16% low at
+       cross_hot, not 12%.
+     - risks settle rows once drawn
+     - Boost of at least 15 uA at 0.25 V, schematic target of 208 ns at
+       every CI corner.
+     - ``make boost``: at least 47.1 uA at 0.25 V at every CI corner.
+       settle: 190.4 ns worst on the extracted core. Met
