@@ -37,7 +37,7 @@ Xmirror_n  mid_n   mirror  VSS     VSS   sky130_fd_pr__nfet_01v8      w=10   l=1
 
 * folding source replica
 * The copy is 5.3 um wide rather than one 5 um unit to make up for its low Vds
-* under the cascode, so the folding sources reach 4.5 uA.
+* under the cascode, so the folding sources reach 3.8 uA.
 Xrep_sink  rep_mid VBN     VSS     VSS   sky130_fd_pr__nfet_01v8      w=40   l=2    nf=5  ad=11.6  as=11.6  pd=82.9  ps=82.9   $ 0.5 uA from VBN
 Xrep_ncas  pbias   VBNC    rep_mid VSS   sky130_fd_pr__nfet_01v8      w=5.3  l=2    nf=1  ad=1.54  as=1.54  pd=11.18 ps=11.18
 Xrep_pcas  pbias   pcas    replica VDDL  sky130_fd_pr__pfet_01v8      w=2    l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ density of Xcascode_p

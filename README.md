@@ -13,8 +13,8 @@ follows VIN as a unity-gain buffer and drives a shared 2 pF bias line. A
 cross-coupled adaptive-biasing cell (after Kurkure and Dutta, "A Novel
 Adaptive Biasing Scheme for CMOS Op-Amps", Section II) adds current to the
 tail and both folding sources in proportion to the follower's input error, so
-a 0.4 V step on the line settles to 1% in about 135 ns at typical while the tail rests
-at 4 uA.
+a 0.4 V step on the line settles to 1% in about 145 ns at typical while the
+tail rests at 4 uA.
 
 ## 1. Block diagram
 
@@ -29,7 +29,7 @@ at 4 uA.
        | VBN, VBNC             ^ T4..T0                         |        |
        v                                                        |        |
  +--------------------------- kb_core ----------------------------------+
- | kb_ota   folded cascode, lvt pair, 3.6 uA static tail  ---------------> VLINE
+ | kb_ota   folded cascode, lvt pair, 3.8 uA static tail  ---------------> VLINE
  | kb_adapt cross-coupled boost into the tail and folds   <- MODE        |
  +-----------------------------------------------------------------------+
         ^ VIN (via 10 kohm)      ^ SENSE (tied to VLINE)
@@ -37,42 +37,50 @@ at 4 uA.
 
 ## 2. Results
 
-The figures below come from the run `signoff run signoff/korebias.toml` of
-this revision, on the schematic with junction areas and estimated wire loads.
-No figure here comes from an extracted layout or from the model, because
-neither exists yet. Each figure is the worst over the corners tt (1.80 V,
-27 C), slow (ss, high passives, 1.62 V, 0 C) and fast (ff, low passives,
-1.98 V, 105 C) unless the row names fewer. Mismatch rows use fixed seeds at
-tt.
+The figures below come from the CI run of this revision (`.ci/run`, which runs
+`signoff run signoff/kb_core.toml` and `signoff run signoff/korebias.toml`).
+The line driver kb_core is simulated from its extracted layout (capacitance
+only) and the other blocks from their schematics with junction areas and
+estimated wire loads. signoff names every figure of the models configuration
+"schematic", so the source column gives the netlist that was simulated. Each
+figure is the worst over the five CI corners unless the row names fewer: tt
+(1.80 V, 27 C), slow (ss, high passives, 1.62 V, 0 C), fast (ff, low
+passives, 1.98 V, 105 C), cross_hot (ff, high passives, 1.62 V, 105 C) and
+cross_cold (ss, low passives, 1.62 V, 0 C). Mismatch rows use fixed seeds. No
+figure comes from the model, which is not built yet.
 
-| Figure | Limit | Result | Where | Source |
-|---|---|---|---|---|
-| Fast rise, 0.8 to 1.2 V, 1% | 250 ns | 135.2 ns | tt | schematic |
-| Fast fall, 1.2 to 0.8 V, 1% | 250 ns | 135.4 ns | tt | schematic |
-| Fast rise, all corners | 250 ns | 135.2 ns | tt | schematic |
-| Fast fall, all corners | 250 ns | 238.4 ns | slow | schematic |
-| Fast rise and fall, 5 mismatch samples | 250 ns | 159.8 / 170.5 ns | tt | schematic |
-| Overshoot, fast / low-power | 5% | 2.2% / 0.002% | fast / slow | schematic |
-| Phase margin, fast / low-power | 60 deg min | 81.8 / 81.9 deg | fast / slow | schematic |
-| Low-power rise / fall (printed) | none | 198.2 / 314.6 ns | slow | schematic |
-| Tail at VSSL, 0.8 / 1.0 / 1.2 V in | 3.8 to 4.2 uA | 3.87 to 4.09 uA | tt | schematic |
-| Total quiescent current | 50 uA | 34.1 uA | tt | schematic |
-| Trimmed output error, worse output | +-3% | -0.88% | slow, 1.62 V | schematic |
-| Trimmed error, 10 mismatch samples | +-3% | +0.99% | tt | schematic |
-| Untrimmed error (printed) | none | -9.6% to +14.0% | all | schematic |
-| Trimmed drift, 0 to 105 C (printed) | none | 25.9% | all | schematic |
-| Spare trim codes | 2 min | 7 | fast | schematic |
-| Largest trim step | 2% | 1.60% | fast | schematic |
-| Largest trim step, 10 mismatch samples | 2% | 1.56% | tt | schematic |
-| Smallest trim step, nominal / 10 samples | above 0 | 1.24% / 1.22% | slow / tt | schematic |
-| Start-up after 1.62 V, later output | 20 us | 6.9 us | slow, 1 ms ramp | schematic |
-| Gate load on SENSE, loop broken (printed by stab) | none | 104 fF | all | schematic |
-| Offset, 3 sigma of 30 samples (stretch) | 15 mV | 7.8 mV | tt | schematic |
-| Noise at 100 kHz (stretch, from .noise) | 100 nV/rtHz | 77.8 nV/rtHz | fast | schematic |
-| Model against transistors | 15% | not built | | |
+| Figure | Limit | Result | Where | Source | Run |
+|---|---|---|---|---|---|
+| Fast rise, 0.8 to 1.2 V, 1% | 250 ns | 88.3 ns | tt | extracted core | korebias CI |
+| Fast fall, 1.2 to 0.8 V, 1% | 250 ns | 145.0 ns | tt | extracted core | korebias CI |
+| Fast rise / fall, all corners | 250 ns | 138.0 / 190.4 ns | slow | extracted core | korebias CI |
+| Fast settling, larger of both (core_settle) | 250 ns | 190.4 ns | slow | extracted core | kb_core CI |
+| Fast rise / fall, 5 mismatch samples at tt, slow, cross_hot, cross_cold | 250 ns | 172.4 / 216.5 ns | slow | extracted core | korebias CI |
+| Overshoot, fast / low-power | 5% | 0.83% / 0.23% | fast | extracted core | korebias CI |
+| Fast overshoot, 5 mismatch samples at slow, cross_hot, cross_cold | 5% | 0.50% | cross_hot | extracted core | korebias CI |
+| Phase margin, fast / low-power | 60 deg min | 77.2 / 77.2 deg | cross_cold | extracted core | korebias CI |
+| Low-power rise / fall (printed) | none | 181.4 / 245.1 ns | slow | extracted core | korebias CI |
+| Tail at VSSL, 0.8 / 1.0 / 1.2 V in | 3.8 to 4.2 uA | 3.84 to 4.11 uA | tt | extracted core | korebias CI |
+| Total quiescent current | 50 uA | 32.6 uA | tt | extracted core and schematics | korebias CI |
+| Trimmed output error, worse output | +-3% | +0.84% | fast, 1.98 V | schematic | korebias CI |
+| Trimmed error, 10 mismatch samples | +-3% | -1.15% / -1.47% | tt / cross_cold | schematic | korebias CI |
+| Untrimmed error (printed) | none | -12.1% to +20.2% | cross_hot / cross_cold | schematic | korebias CI |
+| Trimmed drift, 0 to 105 C (printed) | none | 26.9% to 27.1% | all | schematic | korebias CI |
+| Spare trim codes, nominal / 10 samples | 2 min | 4 / 3 | cross_cold | schematic | korebias CI |
+| Largest trim step, nominal / 10 samples | 2% | 1.73% / 1.85% | cross_cold | schematic | korebias CI |
+| Smallest trim step, nominal / 10 samples | above 0 | 1.17% / 1.27% | cross_hot / tt | schematic | korebias CI |
+| Start-up after 1.62 V, later output | 20 us | 7.4 us | slow, 1 us ramp | schematic | korebias CI |
+| Offset, 3 sigma of 30 samples (stretch) | 15 mV | 6.4 mV | tt | extracted core | korebias CI |
+| Noise at 100 kHz (stretch, from .noise) | 100 nV/rtHz | 82.5 nV/rtHz | cross_hot | extracted core | korebias CI |
+| Core area (printed) | none | 16414 um2 | | layout | kb_core CI |
+| DRC (KLayout and Magic) / LVS / extraction | zero, match | zero / match / 1054 fF wiring | | layout | kb_core CI |
+| Model against transistors | 15% | not built | | | |
 
-The adaptive cell's boost curve at tt, from `make boost`, is shown in
-`doc/boost.png` (schematic). Its table is printed by the same command.
+The quiescent current comes from the extracted core on VDDL and the schematic
+blocks on VDD. The crossings outside CI are recorded in doc/crossings.rst
+(`make crossings`), where every row and the 50 mV saturation rule hold. The
+adaptive cell's boost curve at tt, from `make boost`, is shown in
+doc/boost.png (schematic), and the drawn core in doc/kb_core_layout.png.
 
 ## 3. Use
 
@@ -89,11 +97,14 @@ The second runs the tests, as continuous integration does.
 make test
 ```
 
-`make boost CORNER=tt` sweeps the adaptive cell, and `make signoff` runs the
-whole sign-off. `make layout` draws the core into `build/kb_core.gds`, and
-`make layout-png` also renders `doc/kb_core_layout.png`. `.ci/run` installs the Python packages in a private
-environment, runs the tests, runs `signoff run` on every configuration in
-`signoff/` and prints the open items.
+`make boost` sweeps the adaptive cell at every CI corner (`CORNER=tt` for one),
+`make crossings` runs each block's shortest bench at the crossings outside CI
+and writes doc/crossings.rst, and `make signoff` runs the whole sign-off.
+`make layout` draws the core into `build/kb_core.gds`, and `make layout-png`
+also renders `doc/kb_core_layout.png`. `.ci/run` installs the Python packages
+(KLayout's module among them) in a private environment, runs the tests, draws
+the core, runs `signoff run` on every configuration in `signoff/` and prints
+the open items.
 
 ## 4. Ports
 
@@ -117,10 +128,12 @@ The top cell is `kb_top` in `cells/kb_top.spice`. Its ports are listed below.
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11
 with the packages in `requirements.txt`, a Python with KLayout's module for
 the layout (`PYTHON_EXE`, by default `/opt/eda/bin/python3`), and `signoff`,
-the sign-off command installed on the machine. `signoff` judges every row of the specification's
-limits. Only a run whose last line is SIGNOFF PASS is signed off. This
-revision ends with SIGNOFF OPEN, because the items in `signoff/pending` are
-still open.
+the sign-off command installed on the machine, which also runs Magic, netgen
+and KLayout for the drawn core. `signoff` judges every row of the
+specification's limits. Only a run whose last line is SIGNOFF PASS is signed
+off. In this revision signoff/kb_core.toml ends with SIGNOFF PASS and
+signoff/korebias.toml with SIGNOFF OPEN, because the items in
+`signoff/pending` are still open.
 
 ## 6. Files
 
@@ -133,6 +146,7 @@ The repository is laid out as follows.
 | korebias/ | measurement, trim script and trim testbench (Python) |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
 | tools/boost.py | adaptive cell sweep and step (`make boost`) |
+| tools/crossings.py | block benches at the crossings outside CI (`make crossings`) |
 | layout/kb_core.py | the drawn core, kb_ota and kb_adapt (`make layout`) |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review record, design notes, boost plot, core layout picture |
+| signoff/ | sign-off configurations of the macro and of the drawn core, the crossed corners they share, the locked limits and the open items |
+| doc/ | design review record, design notes, crossing results, boost plot, core layout picture |
