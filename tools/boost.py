@@ -73,7 +73,17 @@ def header(corner):
     return "\n".join(lines)
 
 
+def leg_device():
+    """Model and sizes of the OTA's boost leg, read from cells/kb_ota.spice."""
+    for line in (ROOT / "cells" / "kb_ota.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] == "Xboost_p":
+            return " ".join(fields[5:])
+    sys.exit("no Xboost_p in cells/kb_ota.spice")
+
+
 def fixture():
+    leg = leg_device()
     return f"""
 .include {ROOT}/cells/kb_adapt.spice
 .param fast=1 level=1.0 vd=0
@@ -83,8 +93,8 @@ Vssl vssl 0 0
 xa vddl vssl 0 v1 v2 mode tail boostp kb_adapt
 
 * OTA boost legs, drains held at the folding node level
-xleg1 leg1 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xleg2 leg2 boostp vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xleg1 leg1 boostp vddl vddl {leg}
+xleg2 leg2 boostp vddl vddl {leg}
 Vleg1 leg1 0 {LEG_DRAIN}
 Vleg2 leg2 0 {LEG_DRAIN}
 """
