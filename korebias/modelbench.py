@@ -1,0 +1,297 @@
+# ------------------------------------------------------------------------------
+# modelbench.py  model bench: block runs, model, transistor step
+# ------------------------------------------------------------------------------
+"""Builds the follower model from block simulations of the core at one corner
+and compares its settling with a transistor step of the same circuit.
+
+Runs as a signoff command bench: every deck includes $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so the core is the extracted one when its layout is set.
+Figures go to stdout as 'name = value'.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from korebias import measure, model
+
+SWEEP_LEVELS = (0.8, 1.0, 1.2)
+SWEEP_VD = 0.5
+SWEEP_HOLD, SWEEP_RAMP = 0.5e-6, 4e-6
+SIDES = {"pos": 1, "neg": -1}
+MODES = {"fast": 1, "lp": 0}
+DIRECTIONS = {"rise": (0.8, 1.2), "fall": (1.2, 0.8)}
+SOURCE_OHM = 10e3
+LINE_F = 2e-12
+AC_HZ = 100e3
+STEP_WINDOW = 2e-6
+LAG_WINDOW = 600e-9
+LAG_OHM, LAG_F = 36e3, 1e-12
+SLOPE_SPAN = 0.02
+
+
+class BenchError(Exception):
+    """A simulation that failed or left no result."""
+
+
+# ------------------------------------------------------------------------------
+# decks
+# ------------------------------------------------------------------------------
+def fixture(header, netlist):
+    """Reference and core with their supplies, as kb_top wires them."""
+    return f""".include {header}
+.include {netlist}
+
+.param fast=1 level=1.0
+Vdd   vdd   0 {{vdd}}
+Vddl  vddl  0 {{vdd}}
+Vssl  vssl  0 0
+Vmode modes 0 {{fast * vdd}}
+Rmode modes mode 1k
+
+xr vdd 0 vbn vbnc vbp vbpc kb_ref
+xc vddl vssl 0 inp inn out vbn vbnc mode kb_core
+Cw_vbn  vbn  0 20f
+Cw_vbnc vbnc 0 20f
+"""
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9", *lines, ".endc", ".end", ""])
+
+
+def sweep_deck(header, netlist):
+    """Tail and output current against Vd = INP - INN, with the line held on INN.
+
+    Each side is a slow ramp from 0.5 V of error down to none, the way a step's
+    error closes. A DC sweep needs gmin stepping at every point here and takes
+    ten times as long.
+    """
+    runs = []
+    for mode, fast in MODES.items():
+        for level in SWEEP_LEVELS:
+            for side, sign in SIDES.items():
+                runs += [f"alterparam fast = {fast}", f"alterparam level = {level}",
+                         f"alterparam side = {sign}", "reset", f"tran 5n {SWEEP_HOLD + SWEEP_RAMP:g} 0 5n",
+                         f"wrdata sweep_{mode}_{level:.1f}_{side}.dat v(inp) v(inn) i(vssl) i(vout)"]
+    return f"""* cell sweep
+{fixture(header, netlist)}
+.param side=1
+Vinp inp 0 {{level}}
+Vd   inp inn PWL(0 {{side * {SWEEP_VD}}} {SWEEP_HOLD:g} {{side * {SWEEP_VD}}} {SWEEP_HOLD + SWEEP_RAMP:g} 0)
+Vout out inn 0
+{control(runs)}"""
+
+
+def cell_step_deck(header, netlist):
+    """0.4 V steps on INP with INN behind an RC lag, the output held on INN."""
+    runs = []
+    for mode, fast in MODES.items():
+        runs += [f"alterparam fast = {fast}", "reset", "tran 0.1n 2u 0 0.2n",
+                 f"wrdata step_{mode}.dat v(inp) v(inn) i(vssl) i(eout)"]
+    return f"""* cell step
+{fixture(header, netlist)}
+Vstep inp 0 PWL(0 0.8 100n 0.8 101n 1.2 1.1u 1.2 1.101u 0.8)
+Rlag  inp inn {LAG_OHM:g}
+Clag  inn 0   {LAG_F:g}
+Eout  out 0   inn 0 1
+{control(runs)}"""
+
+
+def ac_deck(header, netlist):
+    """Capacitance at the line (output and sensing pins) and at the input pin.
+
+    Each pin is driven alone with the others held, so the OTA's own
+    transconductance, which lags by a few ns, does not show up as capacitance.
+    """
+    runs = []
+    omega = 2 * math.pi * AC_HZ
+    for level in sorted({level for pair in DIRECTIONS.values() for level in pair}):
+        tag = f"{level * 10:.0f}"
+        runs += [f"alterparam level = {level}", "reset"]
+        for pin, source in (("out", "vout"), ("inn", "vinn"), ("in", "vinp")):
+            runs += [*(f"alter @{other}[acmag] = {1 if other == source else 0}" for other in ("vinp", "vinn", "vout")),
+                     f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                     f"let c_{pin} = imag(-i({source})) / {omega:.6e}",
+                     f'echo "c_{pin}_{tag} = $&c_{pin}" >> results.txt']
+    return f"""* line and input capacitance
+{fixture(header, netlist)}
+Vinp  inp 0 dc {{level}} ac 0
+Vinn  inn 0 dc {{level}} ac 0
+Vout  out 0 dc {{level}} ac 0
+Cline out 0 {LINE_F:g}
+{control(runs)}"""
+
+
+def tran_deck(header, netlist):
+    """The transistor step: 0.4 V up at 1 us and down at 3 us through the source resistance."""
+    runs = []
+    for mode, fast in MODES.items():
+        runs += [f"alterparam fast = {fast}", "reset", "tran 0.2n 5u 0 0.5n",
+                 f"wrdata tran_{mode}.dat v(vsrc) v(out)"]
+    return f"""* transistor step
+{fixture(header, netlist)}
+Vsrc  vsrc 0   PWL(0 0.8 1u 0.8 1.001u 1.2 3u 1.2 3.001u 0.8)
+Rsrc  vsrc inp {SOURCE_OHM:g}
+Vsn   out  inn 0
+Cline out  0   {LINE_F:g}
+{control(runs)}"""
+
+
+# ------------------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------------------
+def run_ngspice(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / (name + ".log")).write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        raise BenchError(f"ngspice failed on {name}; see {name}.log")
+
+
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"{path}: unparsed line '{line}'")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{path}: unparsed value in '{line}'") from None
+    if not values:
+        raise BenchError(f"{path}: empty")
+    return values
+
+
+def read_sweeps(folder):
+    """Per mode and level: Vd, tail current and output current, Vd increasing."""
+    sweeps = {}
+    for mode in MODES:
+        for level in SWEEP_LEVELS:
+            parts = []
+            for side in SIDES:
+                data = measure.read_wrdata(Path(folder) / f"sweep_{mode}_{level:.1f}_{side}.dat")
+                ramp = measure.column(data, "time") >= SWEEP_HOLD
+                vd = measure.column(data, "v(inp)")[ramp] - measure.column(data, "v(inn)")[ramp]
+                parts.append((vd, measure.column(data, "i(vssl)")[ramp], measure.column(data, "i(vout)")[ramp]))
+            vd, tail, output = (np.concatenate(columns) for columns in zip(*parts))
+            vd, unique = np.unique(vd, return_index=True)
+            sweeps[mode, level] = (vd, tail[unique], output[unique])
+    return sweeps
+
+
+# ------------------------------------------------------------------------------
+# model parameters
+# ------------------------------------------------------------------------------
+def follower(sweeps, steps, capacitance, mode, direction):
+    """The model at one mode and direction, its parameters from the block runs.
+
+    The boost is taken as it reaches the line, from the output current, because
+    the folding branch passes only part of a large tail boost to the output.
+    """
+    start, final = DIRECTIONS[direction]
+    vd, tail, output = sweeps[mode, final]
+    i_tail = float(np.interp(0.0, vd, tail))
+    if not i_tail > 0:
+        raise BenchError(f"no tail current at {final} V ({mode})")
+    a = i_tail / model.slope_at_zero(vd, output, SLOPE_SPAN)
+    boost = model.boost_from_output(vd, output, i_tail, a)
+
+    # lag from the cell step in the same direction
+    data = steps[mode]
+    time = measure.column(data, "time")
+    t_step = 100e-9 if direction == "rise" else 1.1e-6
+    window = (time >= t_step) & (time <= t_step + LAG_WINDOW)
+    error = measure.column(data, "v(inp)")[window] - measure.column(data, "v(inn)")[window]
+    measured = measure.column(data, "i(eout)")[window]
+    tau = model.fit_lag(time[window], np.interp(error, vd, boost), measured,
+                        offset=i_tail, gain=np.tanh(error / a))
+
+    tag = f"{final * 10:.0f}"
+    c_line = capacitance[f"c_out_{tag}"] + capacitance[f"c_inn_{tag}"]
+    return model.Follower(c_line, a, i_tail, SOURCE_OHM, capacitance[f"c_in_{tag}"], vd, boost, tau)
+
+
+def model_settling(follower, direction):
+    start, final = DIRECTIONS[direction]
+    t_step = 10e-9
+    time, line = follower.step(model.ramp(t_step, start, final), t_step + STEP_WINDOW, start)
+    return measure.settling_time(time, line, t_step, time[-1], start, final) * 1e9, time, line
+
+
+# ------------------------------------------------------------------------------
+# flow
+# ------------------------------------------------------------------------------
+def run(folder, header, netlist):
+    folder = Path(folder)
+    results = folder / "results.txt"
+    if results.exists():
+        results.unlink()
+    run_ngspice(folder, "sweep.sp", sweep_deck(header, netlist))
+    run_ngspice(folder, "step.sp", cell_step_deck(header, netlist))
+    run_ngspice(folder, "ac.sp", ac_deck(header, netlist))
+    run_ngspice(folder, "tran.sp", tran_deck(header, netlist))
+
+    sweeps = read_sweeps(folder)
+    steps = {mode: measure.read_wrdata(folder / f"step_{mode}.dat") for mode in MODES}
+    capacitance = read_results(results)
+    for name, value in capacitance.items():
+        if not 0 < value < 1e-9:
+            raise BenchError(f"{name} = {value:g} F is not a capacitance")
+
+    figures = {}
+    for mode in MODES:
+        transistor = measure.settle_figures(measure.read_wrdata(folder / f"tran_{mode}.dat"), line="v(out)")
+        for direction in DIRECTIONS:
+            built = follower(sweeps, steps, capacitance, mode, direction)
+            t_model, time, line = model_settling(built, direction)
+            np.savetxt(folder / f"model_{mode}_{direction}.dat", np.column_stack([time, line]),
+                       header="time v(line)", comments="")
+            figures[mode, direction] = (t_model, transistor[direction])
+            print(f"{mode}_{direction}_tau_ns = {built.tau * 1e9:.2f}")
+            print(f"{mode}_{direction}_itail_ua = {built.i_tail * 1e6:.3f}")
+            print(f"{mode}_{direction}_a_mv = {built.a * 1e3:.2f}")
+            print(f"{mode}_{direction}_c_line_pf = {built.c_line * 1e12:.4f}")
+            print(f"{mode}_{direction}_c_in_ff = {built.tau_in / SOURCE_OHM * 1e15:.2f}")
+            print(f"{mode}_{direction}_model_ns = {t_model:.2f}")
+            print(f"{mode}_{direction}_tran_ns = {transistor[direction]:.2f}")
+
+    for mode in MODES:
+        errors = [abs(t_model / t_tran - 1) * 100 for t_model, t_tran in
+                  (figures[mode, direction] for direction in DIRECTIONS)]
+        prefix = "" if mode == "fast" else "lp_"
+        print(f"{prefix}settle_err_pct = {max(errors):.2f}")
+        print(f"{prefix}t_model_ns = {max(figures[mode, d][0] for d in DIRECTIONS):.2f}")
+        print(f"{prefix}t_tran_ns = {max(figures[mode, d][1] for d in DIRECTIONS):.2f}")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"error: signoff environment incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        run(folder, header, netlist)
+    except (BenchError, model.ModelError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
