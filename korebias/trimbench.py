@@ -14,7 +14,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from korebias import measure, trim
+from korebias import measure, model, trim
 
 TRIM_SUPPLY_V = 1.80
 TRIM_TEMP_C = 27
@@ -147,11 +147,18 @@ def run(root, folder, header, netlist, supply, temp):
         over_temp += [checked[f"trimmed_{t}_{output}"] for t in DRIFT_TEMPS_C if t != temp]
         drift = max(drift, (max(over_temp) - min(over_temp)) / checked[f"trimmed_{output}"] * 100)
 
+    # model drift from the trimmed 27 C figure, over the same temperatures
+    coefficients = model.resistor_coefficients(model.kit_resistor_files())
+    trimmed_27 = checked["trimmed_1"] if temp == TRIM_TEMP_C else checked[f"trimmed_{TRIM_TEMP_C}_1"]
+    temps = sorted(set(DRIFT_TEMPS_C) | {temp})
+    drift_model = model.drift_pct(temps, temp, trimmed_27, coefficients)
+
     print(f"measured_ua = {measured['default_1'] * 1e6:.4f}")
     print(f"code = {code}")
     print(f"iref_err_pct = {trimmed:.3f}")
     print(f"iref_untrimmed_err_pct = {untrimmed:.3f}")
     print(f"iref_drift_pct = {drift:.3f}")
+    print(f"iref_drift_model_pct = {drift_model:.3f}")
     print(f"spare_codes = {min(code - min(trim.CODES), max(trim.CODES) - code)}")
     measure.print_margin(folder)
 
@@ -169,7 +176,7 @@ def main():
         return 2
     try:
         run(root, folder, header, netlist, supply, temp)
-    except (BenchError, trim.TrimError, measure.MeasureError) as error:
+    except (BenchError, trim.TrimError, measure.MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
