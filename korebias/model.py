@@ -179,3 +179,197 @@ def drift_curve(i27, coefficients, points=211):
 # ------------------------------------------------------------------------------
 # noise
 # ------------------------------------------------------------------------------
+NOISE_SWEEP = "dec 10 1k 100meg"
+NOISE_SWEEP_FILE = "noise_sweep.txt"
+NOISE_SPOT_HZ = 100e3
+NOISE_MIN_POINTS = 3
+NOISE_SUM_TOLERANCE = 1e-3
+NOISE_BLOCKS = (("source", "rsrc"), ("kb_ref", "xr"), ("kb_core", "xc"))
+NOISE_REST = "rest"
+NOISE_TOTAL = "onoise_spectrum"
+
+
+def element_value(path, name):
+    """Value of one element line of a netlist, such as a fixture's load."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    found = [line.split() for line in path.read_text().splitlines()
+             if line.split() and line.split()[0].lower() == name.lower()]
+    if len(found) != 1 or len(found[0]) < 4:
+        raise ModelError(f"{path}: expected one element line {name}, found {len(found)}")
+    return found[0][3]
+
+
+def noise_deck(root, header, netlist, vin=1.0, fast=1):
+    """ngspice deck for the line's noise spectrum with per-device contributions.
+
+    kb_ref and kb_core are instantiated directly, loaded as the fixture loads
+    kb_top, with the loads read from the fixture and the top cell.
+    """
+    root = Path(root)
+    fixture = root / "benches" / "fixture.spice"
+    top = root / "cells" / "kb_top.spice"
+    loads = {name: element_value(fixture, name) for name in ("Rsrc", "Cline", "Rmode")}
+    wires = {name: element_value(top, name) for name in ("Cw_vbn", "Cw_vbnc")}
+    return f"""* line noise sweep
+.include {header}
+.include {netlist}
+
+.param fast={fast}
+Vdd    vdd   0 {{vdd}}
+Vddl   vddl  0 {{vdd}}
+Vssl   vssl  0 0
+Vmode  modes 0 {{fast * vdd}}
+Vsrc   vsrc  0 dc {vin} ac 1
+Vsense vline sense 0
+
+* reference and core as kb_top connects them
+xr vdd  0    vbn vbnc vbp  vbpc kb_ref
+xc vddl vssl 0   vin  sense vline vbn vbnc mode kb_core
+Cw_vbn  vbn  0 {wires["Cw_vbn"]}
+Cw_vbnc vbnc 0 {wires["Cw_vbnc"]}
+
+* fixture loads
+Rsrc  vsrc  vin  {loads["Rsrc"]}
+Cline vline 0    {loads["Cline"]}
+Rmode modes mode {loads["Rmode"]}
+
+* KLU gives wrong .noise results, so the sparse solver is used
+.options sparse
+
+.control
+set num_threads=1
+op
+noise v(vline) Vsrc {NOISE_SWEEP} 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {NOISE_SWEEP_FILE} all
+.endc
+.end
+"""
+
+
+def read_noise_sweep(path):
+    """Frequency and every output-noise vector (V/rtHz) of an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < NOISE_MIN_POINTS + 1:
+        raise ModelError(f"{path}: {len(lines)} lines, too short for a spectrum")
+
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "frequency" or NOISE_TOTAL not in names:
+        raise ModelError(f"{path}: header lacks frequency or {NOISE_TOTAL}")
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise ModelError(f"{path}: rows do not match the {len(names)} names")
+    try:
+        rows = np.array([[float(x) for x in line] for line in lines[1:]])
+    except ValueError as error:
+        raise ModelError(f"{path}: unparsed value ({error})") from None
+    if not np.all(np.isfinite(rows)) or np.any(rows < 0):
+        raise ModelError(f"{path}: negative or non-finite value")
+
+    frequency = rows[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ModelError(f"{path}: frequency does not rise from above zero")
+    vectors = {name: rows[:, index] for index, name in enumerate(names)
+               if name.startswith("onoise")}
+    return frequency, vectors
+
+
+def device_noise(vectors):
+    """Each device's total output noise, without its generators' own vectors.
+
+    ngspice names a device's vector onoise_DEVICE (or onoise.DEVICE) and each
+    of its generators DEVICE.GEN or DEVICE_GEN beside it, so a name that
+    extends another by one such suffix is a generator.
+    """
+    contributions = {name[len("onoise") + 1:]: density for name, density in vectors.items()
+                     if name != NOISE_TOTAL}
+    devices = {}
+    for name, density in contributions.items():
+        dotted = name.rsplit(".", 1)[0]
+        underscored, _, suffix = name.rpartition("_")
+        if dotted != name and dotted in contributions:
+            continue
+        if underscored in contributions and "." not in suffix:
+            continue
+        devices[name] = density
+    if not devices:
+        raise ModelError("no device contributions in the noise sweep")
+    return devices
+
+
+def block_of(device, blocks=NOISE_BLOCKS):
+    """Block of a flattened device name, by its own name or its top-level instance."""
+    parts = device.split(".")
+    owner = parts[0] if len(parts) == 1 else parts[1]
+    for block, key in blocks:
+        if owner == key:
+            return block
+    return NOISE_REST
+
+
+def block_noise(vectors, blocks=NOISE_BLOCKS):
+    """Output noise of each block and their power sum, both in V/rtHz.
+
+    The sum must reproduce ngspice's own total, which shows that no device
+    was lost or counted twice.
+    """
+    reference = vectors[NOISE_TOTAL]
+    power = {block: np.zeros_like(reference) for block, _ in blocks}
+    power[NOISE_REST] = np.zeros_like(reference)
+    for device, density in device_noise(vectors).items():
+        power[block_of(device, blocks)] += density**2
+    densities = {block: np.sqrt(value) for block, value in power.items()}
+    total = np.sqrt(sum(power.values()))
+
+    if np.any(np.abs(total - reference) > NOISE_SUM_TOLERANCE * reference):
+        worst = np.max(np.abs(total - reference) / np.maximum(reference, 1e-30))
+        raise ModelError(f"block sum misses ngspice's total by up to {worst:.2%}")
+    return densities, total
+
+
+def noise_at(frequency, density, at_hz=NOISE_SPOT_HZ):
+    """Density at one frequency, interpolated on log-log axes."""
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise ModelError(f"{at_hz:g} Hz outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if np.any(density <= 0):
+        raise ModelError("a density of zero or below cannot be interpolated on log axes")
+    return float(np.exp(np.interp(np.log(at_hz), np.log(frequency), np.log(density))))
+
+
+def noise_figures(frequency, densities, total, at_hz=NOISE_SPOT_HZ):
+    """Model total and block densities (nV/rtHz) and block shares of the power (%) at one frequency."""
+    spot = f"{at_hz / 1e3:g}k"
+    figures = {f"vn_{spot}_model_nv": noise_at(frequency, total, at_hz) * 1e9}
+    total_power = np.interp(np.log(at_hz), np.log(frequency), total**2)
+    for block, density in densities.items():
+        power = np.interp(np.log(at_hz), np.log(frequency), density**2)
+        figures[f"vn_{spot}_{block}_nv"] = float(np.sqrt(power)) * 1e9
+        figures[f"vn_{spot}_{block}_share_pct"] = float(power / total_power * 100)
+    return figures
+
+
+def noise_report(frequency, densities, total, spectrum_file, at_hz=NOISE_SPOT_HZ):
+    """Printable lines: the spot figures and where the model's spectrum went."""
+    figures = noise_figures(frequency, densities, total, at_hz)
+    lines = [f"{name} = {value:.3f}" for name, value in figures.items()]
+    lines.append(f"line noise from {frequency[0]:g} to {frequency[-1]:g} Hz comes from the model "
+                 f"built on .noise contributions, in {spectrum_file}")
+    return lines
+
+
+def write_noise_spectrum(path, frequency, densities, total):
+    """Spectrum table of the model, with a heading that names its source."""
+    names = ["frequency_hz", "total"] + list(densities)
+    lines = ["# line noise density at VLINE (V/rtHz), the power sum of the block contributions",
+             "# from the model built on .noise. The noise bench prints 100 kHz only.",
+             " ".join(f"{name:>14}" for name in names)]
+    for index, hertz in enumerate(frequency):
+        values = [hertz, total[index]] + [densities[block][index] for block in densities]
+        lines.append(" ".join(f"{value:14.6e}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from korebias import model
 from korebias.model import ModelError
 
@@ -84,3 +85,89 @@ def test_installed_kit_reads():
     assert abs(coefficients.tc2) < 1e-4
     assert 20 <= coefficients.tnom <= 30
 
+
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+# Each row of noise_contributions.txt scales one case: core 60 nV (36 and
+# 48 nV devices), kb_ref 40 nV, the source 20 nV and the mode resistor 50 nV,
+# 90 nV in all, times 3, 2 and 1 at 1, 10 and 100 kHz.
+@pytest.fixture
+def contributions(cases):
+    return model.read_noise_sweep(cases / "noise_contributions.txt")
+
+
+def test_generators_are_not_devices(contributions):
+    _, vectors = contributions
+    assert sorted(model.device_noise(vectors)) == [
+        "m.xc.x1.msky130_fd_pr__nfet_01v8", "m.xc.x2.msky130_fd_pr__pfet_01v8",
+        "r.xr.xr0.x0.rbody", "rmode", "rsrc"]
+
+
+def test_blocks_and_power_sum(contributions):
+    frequency, vectors = contributions
+    densities, total = model.block_noise(vectors)
+    scale = np.array([3, 2, 1]) * 1e-9
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    assert densities["kb_core"] == pytest.approx(60 * scale)
+    assert densities["kb_ref"] == pytest.approx(40 * scale)
+    assert densities["source"] == pytest.approx(20 * scale)
+    assert densities["rest"] == pytest.approx(50 * scale)
+    assert total == pytest.approx(90 * scale)
+
+
+def test_spot_figures(contributions):
+    frequency, vectors = contributions
+    densities, total = model.block_noise(vectors)
+    figures = model.noise_figures(frequency, densities, total)
+    assert figures["vn_100k_model_nv"] == pytest.approx(90.0)
+    assert figures["vn_100k_kb_core_nv"] == pytest.approx(60.0)
+    assert figures["vn_100k_kb_core_share_pct"] == pytest.approx(3600 / 8100 * 100)
+    assert figures["vn_100k_source_share_pct"] == pytest.approx(400 / 8100 * 100)
+    # halfway on log axes between 180 and 90 nV
+    assert model.noise_at(frequency, total, 10**4.5) * 1e9 == pytest.approx(180 / math.sqrt(2))
+
+
+def test_report_names_the_model(contributions, tmp_path):
+    frequency, vectors = contributions
+    densities, total = model.block_noise(vectors)
+    lines = model.noise_report(frequency, densities, total, "noise_spectrum.txt")
+    assert "vn_100k_model_nv = 90.000" in lines
+    assert "model built on .noise" in lines[-1]
+    model.write_noise_spectrum(tmp_path / "spectrum.txt", frequency, densities, total)
+    assert "model built on .noise" in (tmp_path / "spectrum.txt").read_text()
+
+
+def test_spot_outside_the_sweep_fails(contributions):
+    frequency, vectors = contributions
+    _, total = model.block_noise(vectors)
+    with pytest.raises(ModelError):
+        model.noise_at(frequency, total, 1e6)
+
+
+def test_sum_that_misses_the_total_fails(cases):
+    _, vectors = model.read_noise_sweep(cases / "noise_unbalanced.txt")
+    with pytest.raises(ModelError):
+        model.block_noise(vectors)
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_ragged.txt", "noise_empty.txt",
+                                  "no_such_file.txt"])
+def test_bad_sweep_file_fails(cases, name):
+    with pytest.raises(ModelError):
+        model.read_noise_sweep(cases / name)
+
+
+def test_deck_loads_the_line_as_the_fixture():
+    deck = model.noise_deck(ROOT, "/runs/header.spice", "/runs/cells.spice")
+    assert ".include /runs/header.spice\n.include /runs/cells.spice\n" in deck
+    for line in ("Rsrc  vsrc  vin  10k", "Cline vline 0    2p", "Rmode modes mode 1k",
+                 "Vsense vline sense 0", "set num_threads=1", ".options sparse",
+                 f"wrdata {model.NOISE_SWEEP_FILE} all"):
+        assert line in deck
+    assert " kb_ref\n" in deck and " kb_core\n" in deck
+
+
+def test_deck_without_the_fixture_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model.noise_deck(tmp_path, "header.spice", "cells.spice")
