@@ -234,8 +234,9 @@ def model_settling(follower, direction):
 # ------------------------------------------------------------------------------
 # flow
 # ------------------------------------------------------------------------------
-def run(folder, header, netlist):
+def run(folder, header, netlist, root=None):
     folder = Path(folder)
+    root = Path.cwd() if root is None else Path(root)
     results = folder / "results.txt"
     if results.exists():
         results.unlink()
@@ -243,6 +244,7 @@ def run(folder, header, netlist):
     run_ngspice(folder, "step.sp", cell_step_deck(header, netlist))
     run_ngspice(folder, "ac.sp", ac_deck(header, netlist))
     run_ngspice(folder, "tran.sp", tran_deck(header, netlist))
+    run_ngspice(folder, "noise.sp", model.noise_deck(root, header, netlist))
 
     sweeps = read_sweeps(folder)
     steps = {mode: measure.read_wrdata(folder / f"step_{mode}.dat") for mode in MODES}
@@ -275,6 +277,13 @@ def run(folder, header, netlist):
         print(f"{prefix}settle_err_pct = {max(errors):.2f}")
         print(f"{prefix}t_model_ns = {max(figures[mode, d][0] for d in DIRECTIONS):.2f}")
         print(f"{prefix}t_tran_ns = {max(figures[mode, d][1] for d in DIRECTIONS):.2f}")
+
+    # line noise spectrum
+    frequency, vectors = model.read_noise_sweep(folder / model.NOISE_SWEEP_FILE)
+    densities, total = model.block_noise(vectors)
+    model.write_noise_spectrum(folder / "noise_spectrum.txt", frequency, densities, total)
+    for line in model.noise_report(frequency, densities, total, "noise_spectrum.txt"):
+        print(line)
 
 
 def main():
