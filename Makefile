@@ -20,7 +20,9 @@ sim:
 # every CI corner unless CORNER is given on the command line
 boost:
 	@for corner in $(if $(filter command line,$(origin CORNER)),$(CORNER),$(BOOST_CORNERS)); do \
-		$(PYTHON) tools/boost.py --corner $$corner || exit 1; \
+		rm -rf build/boost/$$corner; \
+		signoff sim tools/boost.toml boost --corner $$corner --out build/boost/$$corner || exit 1; \
+		cat build/boost/$$corner/spec/boost/*/command.log; \
 	done
 
 crossings:

@@ -179,21 +179,29 @@ def drift_curve(i27, coefficients, points=211):
 class Follower:
     """The line follower at one corner, one mode and one step direction.
 
-    The line obeys C dV/dt = (I_tail + I_boost) tanh(Vd / a), with Vd the
-    input pin's voltage less the line. The input pin follows the source through
-    R_src and C_in. I_boost follows the static boost at Vd through a first-order
-    lag of time constant tau.
+    Line:       C dV/dt = (I_tail + I_boost) tanh(Vd / a),   Vd = V_in - V
+    Input pin:  C_in dV_in/dt = (V_src - V_in) / R_src - K dI_boost/dt
+    Boost:      tau dI_boost/dt = I_static(Vd) - I_boost
+
+    K is the charge that the cell's kick capacitor returns to the input pin
+    for each ampere of boost, so the pin sags while the boost builds and rises
+    while it collapses.
     """
 
-    def __init__(self, c_line, a, i_tail, r_src=0.0, c_in=0.0, boost_vd=None, boost=None, tau=0.0):
+    def __init__(self, c_line, a, i_tail, r_src=0.0, c_in=0.0, boost_vd=None, boost=None,
+                 tau=0.0, kick=0.0):
         if not (c_line > 0 and a > 0 and i_tail > 0 and r_src >= 0 and c_in >= 0 and tau >= 0):
             raise ModelError(f"follower parameters out of range: C {c_line:g} F, a {a:g} V, "
                              f"I_tail {i_tail:g} A, R {r_src:g}, C_in {c_in:g} F, tau {tau:g} s")
+        if (r_src > 0) != (c_in > 0) or (kick != 0 and not (r_src > 0 and tau > 0)):
+            raise ModelError("the input pin needs both R_src and C_in, and a kick needs the pin and a lag")
         self.c_line = c_line
         self.a = a
         self.i_tail = i_tail
-        self.tau_in = r_src * c_in
+        self.r_src = r_src
+        self.c_in = c_in
         self.tau = tau
+        self.kick = kick
         if boost_vd is None:
             boost_vd, boost = np.array([-1.0, 1.0]), np.zeros(2)
         self.boost_vd = np.asarray(boost_vd, dtype=float)
@@ -207,38 +215,34 @@ class Follower:
 
     def derivatives(self, t, state, source):
         v_line, v_in, i_boost = state
+        if self.r_src == 0:
+            v_in = source(t)
         vd = v_in - v_line
 
-        # input pin behind the source resistance
-        if self.tau_in > 0:
-            dv_in = (source(t) - v_in) / self.tau_in
-        else:
-            dv_in = 0.0
-
-        # boost through its lag
+        # boost through its lag, or at once without one
         if self.tau > 0:
             di_boost = (self.static_boost(vd) - i_boost) / self.tau
         else:
-            di_boost = 0.0
+            i_boost, di_boost = self.static_boost(vd), 0.0
+
+        # input pin behind the source resistance
+        if self.r_src > 0:
+            dv_in = ((source(t) - v_in) / self.r_src - self.kick * di_boost) / self.c_in
+        else:
+            dv_in = 0.0
 
         dv_line = (self.i_tail + i_boost) * math.tanh(vd / self.a) / self.c_line
         return [dv_line, dv_in, di_boost]
 
     def step(self, source, t_end, v_start, max_step=0.2e-9):
-        """Line voltage against time for a source waveform, from rest at v_start."""
-        if self.tau_in > 0:
-            fun = self.derivatives
-        else:
-            # an ideal input pin is the source itself
-            def fun(t, state, source):
-                state = [state[0], source(t), state[2]]
-                return self.derivatives(t, state, source)
-        i_start = self.static_boost(0.0) if self.tau > 0 else 0.0
-        solution = solve_ivp(fun, (0.0, t_end), [v_start, v_start, i_start], args=(source,),
+        """Time, line and input pin for a source waveform, from rest at v_start."""
+        i_start = self.static_boost(0.0)
+        solution = solve_ivp(self.derivatives, (0.0, t_end), [v_start, v_start, i_start], args=(source,),
                              method="RK45", max_step=max_step, rtol=1e-7, atol=[1e-9, 1e-9, 1e-12])
         if not solution.success:
             raise ModelError(f"step integration failed: {solution.message}")
-        return solution.t, solution.y[0]
+        v_in = solution.y[1] if self.r_src > 0 else np.array([source(t) for t in solution.t])
+        return solution.t, solution.y[0], v_in
 
 
 def ramp(t_step, v_start, v_final, t_edge=1e-9):
@@ -297,6 +301,31 @@ def fit_lag(time, static, measured, offset=0.0, gain=None, bounds=(0.1e-9, 1e-6)
     return math.exp(result.x)
 
 
+def fit_kick(time, source, v_in, i_boost, r_src, c_in):
+    """Kick K, least squares, of the input pin: C_in dV_in/dt = (V_src - V_in) / R_src - K dI_boost/dt.
+
+    The pin is linear in K, so the fit is the pin's departure from the plain RC
+    response projected on its response to a unit kick.
+    """
+    time, source, v_in, i_boost = (np.asarray(x, dtype=float) for x in (time, source, v_in, i_boost))
+    if not (len(time) == len(source) == len(v_in) == len(i_boost) > 10) or np.any(np.diff(time) <= 0):
+        raise ModelError("the kick fit needs matching records with increasing time")
+    if not (r_src > 0 and c_in > 0):
+        raise ModelError("the kick fit needs the input pin's R and C")
+    rc = r_src * c_in
+    plain = lag(time, source, rc, v_in[0])
+    unit = np.zeros_like(time)
+    for index in range(1, len(time)):
+        dt = time[index] - time[index - 1]
+        decay = math.exp(-dt / rc)
+        injected = (i_boost[index] - i_boost[index - 1]) / dt
+        unit[index] = unit[index - 1] * decay - r_src * injected * (1 - decay)
+    norm = float(np.dot(unit, unit))
+    if not norm > 0:
+        raise ModelError("the boost does not move in the kick fit's record")
+    return float(np.dot(unit, v_in - plain) / norm)
+
+
 def slope_at_zero(vd, current, span):
     """Least-squares slope of current against vd over |vd| <= span."""
     vd = np.asarray(vd, dtype=float)
@@ -320,23 +349,6 @@ def boost_from_output(vd, output, i_tail, a, floor=None):
                             [boost[far][vd[far] < 0][-1] if np.any(vd[far] < 0) else 0.0,
                              boost[far][vd[far] > 0][0] if np.any(vd[far] > 0) else 0.0])
     return boost
-
-
-def fit_tanh_width(vd, ratio, limit=0.9):
-    """Width a of ratio = tanh(Vd / a), least squares over the points where |ratio| < limit."""
-    vd = np.asarray(vd, dtype=float)
-    ratio = np.asarray(ratio, dtype=float)
-    use = (np.abs(ratio) < limit) & (np.abs(vd) > 1e-6) & np.isfinite(ratio)
-    if use.sum() < 3:
-        raise ModelError("too few points to fit the pair's tanh width")
-
-    def cost(a):
-        return float(np.sum((np.tanh(vd[use] / a) - ratio[use]) ** 2))
-
-    result = minimize_scalar(cost, bounds=(1e-3, 1.0), method="bounded", options={"xatol": 1e-7})
-    if not result.success:
-        raise ModelError("the tanh width fit did not converge")
-    return float(result.x)
 
 
 # ------------------------------------------------------------------------------

@@ -30,8 +30,9 @@ SOURCE_OHM = 10e3
 LINE_F = 2e-12
 AC_HZ = 100e3
 STEP_WINDOW = 2e-6
-LAG_WINDOW = 600e-9
-LAG_OHM, LAG_F = 36e3, 1e-12
+LAG_WINDOW = 400e-9
+LAG_OHM, LAG_F = 80e3, 1e-12
+CELL_STEP_S = (100e-9, 1.1e-6)
 SLOPE_SPAN = 0.02
 
 
@@ -90,17 +91,23 @@ Vout out inn 0
 
 
 def cell_step_deck(header, netlist):
-    """0.4 V steps on INP with INN behind an RC lag, the output held on INN."""
+    """0.4 V steps through the source resistance, INN behind an RC, the output held on INN.
+
+    INN moves slower than the follower could slew it, because where the error
+    closes faster than the line can move, the cell's lag cannot be told apart
+    from the OTA's own dead time and the fit runs to its bound.
+    """
     runs = []
     for mode, fast in MODES.items():
         runs += [f"alterparam fast = {fast}", "reset", "tran 0.1n 2u 0 0.2n",
-                 f"wrdata step_{mode}.dat v(inp) v(inn) i(vssl) i(eout)"]
+                 f"wrdata step_{mode}.dat v(vsrc) v(inp) v(inn) i(vssl) i(eout)"]
     return f"""* cell step
 {fixture(header, netlist)}
-Vstep inp 0 PWL(0 0.8 100n 0.8 101n 1.2 1.1u 1.2 1.101u 0.8)
-Rlag  inp inn {LAG_OHM:g}
-Clag  inn 0   {LAG_F:g}
-Eout  out 0   inn 0 1
+Vsrc vsrc 0   PWL(0 0.8 {CELL_STEP_S[0]:g} 0.8 {CELL_STEP_S[0] + 1e-9:g} 1.2 {CELL_STEP_S[1]:g} 1.2 {CELL_STEP_S[1] + 1e-9:g} 0.8)
+Rsrc vsrc inp {SOURCE_OHM:g}
+Rlag vsrc inn {LAG_OHM:g}
+Clag inn  0   {LAG_F:g}
+Eout out  0   inn 0 1
 {control(runs)}"""
 
 
@@ -209,26 +216,31 @@ def follower(sweeps, steps, capacitance, mode, direction):
     a = i_tail / model.slope_at_zero(vd, output, SLOPE_SPAN)
     boost = model.boost_from_output(vd, output, i_tail, a)
 
-    # lag from the cell step in the same direction
+    # lag and kick from the cell step in the same direction
     data = steps[mode]
     time = measure.column(data, "time")
-    t_step = 100e-9 if direction == "rise" else 1.1e-6
+    t_step = CELL_STEP_S[0] if direction == "rise" else CELL_STEP_S[1]
     window = (time >= t_step) & (time <= t_step + LAG_WINDOW)
-    error = measure.column(data, "v(inp)")[window] - measure.column(data, "v(inn)")[window]
-    measured = measure.column(data, "i(eout)")[window]
-    tau = model.fit_lag(time[window], np.interp(error, vd, boost), measured,
+    time = time[window]
+    source = measure.column(data, "v(vsrc)")[window]
+    v_in = measure.column(data, "v(inp)")[window]
+    error = v_in - measure.column(data, "v(inn)")[window]
+    static = np.interp(error, vd, boost)
+    tau = model.fit_lag(time, static, measure.column(data, "i(eout)")[window],
                         offset=i_tail, gain=np.tanh(error / a))
-
     tag = f"{final * 10:.0f}"
+    c_in = capacitance[f"c_in_{tag}"]
+    kick = model.fit_kick(time, source, v_in, model.lag(time, static, tau, static[0]), SOURCE_OHM, c_in)
+
     c_line = capacitance[f"c_out_{tag}"] + capacitance[f"c_inn_{tag}"]
-    return model.Follower(c_line, a, i_tail, SOURCE_OHM, capacitance[f"c_in_{tag}"], vd, boost, tau)
+    return model.Follower(c_line, a, i_tail, SOURCE_OHM, c_in, vd, boost, tau, kick)
 
 
 def model_settling(follower, direction):
     start, final = DIRECTIONS[direction]
     t_step = 10e-9
-    time, line = follower.step(model.ramp(t_step, start, final), t_step + STEP_WINDOW, start)
-    return measure.settling_time(time, line, t_step, time[-1], start, final) * 1e9, time, line
+    time, line, v_in = follower.step(model.ramp(t_step, start, final), t_step + STEP_WINDOW, start)
+    return measure.settling_time(time, line, t_step, time[-1], start, final) * 1e9, time, line, v_in
 
 
 # ------------------------------------------------------------------------------
@@ -258,15 +270,16 @@ def run(folder, header, netlist, root=None):
         transistor = measure.settle_figures(measure.read_wrdata(folder / f"tran_{mode}.dat"), line="v(out)")
         for direction in DIRECTIONS:
             built = follower(sweeps, steps, capacitance, mode, direction)
-            t_model, time, line = model_settling(built, direction)
-            np.savetxt(folder / f"model_{mode}_{direction}.dat", np.column_stack([time, line]),
-                       header="time v(line)", comments="")
+            t_model, time, line, v_in = model_settling(built, direction)
+            np.savetxt(folder / f"model_{mode}_{direction}.dat", np.column_stack([time, line, v_in]),
+                       header="time v(line) v(in)", comments="")
             figures[mode, direction] = (t_model, transistor[direction])
             print(f"{mode}_{direction}_tau_ns = {built.tau * 1e9:.2f}")
             print(f"{mode}_{direction}_itail_ua = {built.i_tail * 1e6:.3f}")
             print(f"{mode}_{direction}_a_mv = {built.a * 1e3:.2f}")
             print(f"{mode}_{direction}_c_line_pf = {built.c_line * 1e12:.4f}")
-            print(f"{mode}_{direction}_c_in_ff = {built.tau_in / SOURCE_OHM * 1e15:.2f}")
+            print(f"{mode}_{direction}_c_in_ff = {built.c_in * 1e15:.2f}")
+            print(f"{mode}_{direction}_kick_ns = {built.kick * 1e9:.3f}")
             print(f"{mode}_{direction}_model_ns = {t_model:.2f}")
             print(f"{mode}_{direction}_tran_ns = {transistor[direction]:.2f}")
 

@@ -5,9 +5,11 @@ import math
 
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 
 from conftest import ROOT
-from korebias import model
+from korebias import measure, model, modelbench
 from korebias.model import ModelError
 
 HAND_COEFFICIENTS = model.Coefficients(tc1=0.5e-3, tc2=1.0e-6, tnom=30.0)
@@ -84,6 +86,141 @@ def test_installed_kit_reads():
     assert 0 < coefficients.tc1 < 2e-3
     assert abs(coefficients.tc2) < 1e-4
     assert 20 <= coefficients.tnom <= 30
+
+
+# ------------------------------------------------------------------------------
+# follower step
+# ------------------------------------------------------------------------------
+LINE_F = 2e-12
+BAND = 0.004
+
+
+def settle_ns(follower, start, final, window=2e-6, edge=1e-12):
+    t_step = 10e-9
+    time, line, _ = follower.step(model.ramp(t_step, start, final, edge), t_step + window, start)
+    return measure.settling_time(time, line, t_step, time[-1], start, final) * 1e9
+
+
+@pytest.mark.parametrize("start, final", [(0.8, 1.2), (1.2, 0.8)])
+@pytest.mark.parametrize("a", [0.005, 0.07])
+def test_tanh_step_by_hand(start, final, a):
+    # sinh(x / a) = sinh(x0 / a) exp(-I t / (C a)): pure slew for small a, slew then RC for 70 mV
+    follower = model.Follower(LINE_F, a, 4e-6)
+    expected = model.tanh_settling(LINE_F, a, 4e-6, 0.4, BAND) * 1e9
+    assert settle_ns(follower, start, final) == pytest.approx(expected, rel=0.01)
+
+
+def test_pure_slew_by_hand():
+    # 0.396 V at 4 uA on 2 pF
+    assert model.tanh_settling(LINE_F, 0.002, 4e-6, 0.4, BAND) == pytest.approx(198e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("start, final", [(0.8, 1.2), (1.2, 0.8)])
+def test_linear_follower_is_an_rc(start, final):
+    # a of 10 V keeps tanh linear: tau = C a / I = 50 ns, 1% after tau ln 100
+    follower = model.Follower(LINE_F, 10.0, 400e-6)
+    assert settle_ns(follower, start, final, window=1e-6) == pytest.approx(50 * math.log(100), rel=0.01)
+
+
+def test_input_rc_in_front():
+    # two first-order lags of 50 and 20 ns: error (50 e^-t/50 - 20 e^-t/20) / 30
+    follower = model.Follower(LINE_F, 10.0, 400e-6, r_src=10e3, c_in=2e-12)
+    expected = brentq(lambda t: (50 * math.exp(-t / 50) - 20 * math.exp(-t / 20)) / 30 - 0.01, 1, 1000)
+    assert settle_ns(follower, 0.8, 1.2, window=1e-6) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("start, final", [(0.8, 1.2), (1.2, 0.8)])
+def test_flat_boost_adds_to_the_tail(start, final):
+    # 12 uA of boost everywhere is a 16 uA tail
+    follower = model.Follower(LINE_F, 0.07, 4e-6, boost_vd=[-1, 1], boost=[12e-6, 12e-6])
+    expected = model.tanh_settling(LINE_F, 0.07, 16e-6, 0.4, BAND) * 1e9
+    assert settle_ns(follower, start, final) == pytest.approx(expected, rel=0.01)
+
+
+def test_line_ends_at_the_source():
+    follower = model.Follower(LINE_F, 0.07, 4e-6, r_src=10e3, c_in=0.2e-12,
+                              boost_vd=[-0.5, 0, 0.5], boost=[20e-6, 0, 20e-6], tau=20e-9, kick=4e-9)
+    for start, final in ((0.8, 1.2), (1.2, 0.8)):
+        _, line, v_in = follower.step(model.ramp(10e-9, start, final), 2e-6, start)
+        assert line[-1] == pytest.approx(final, abs=1e-4)
+        assert v_in[-1] == pytest.approx(final, abs=1e-4)
+
+
+def test_lag_by_hand():
+    time = np.linspace(0, 100e-9, 1001)
+    lagged = model.lag(time, np.ones_like(time), 20e-9, 0.0)
+    assert lagged[-1] == pytest.approx(1 - math.exp(-5), rel=1e-6)
+
+
+def test_lag_fit_finds_its_time_constant():
+    time = np.linspace(0, 400e-9, 2001)
+    static = 20e-6 * np.exp(-time / 60e-9)
+    gain = np.tanh((0.4 - 0.4 * time / 400e-9) / 0.07)
+    measured = (4e-6 + model.lag(time, static, 25e-9, static[0])) * gain
+    assert model.fit_lag(time, static, measured, offset=4e-6, gain=gain) == pytest.approx(25e-9, rel=1e-3)
+
+
+def test_kick_fit_finds_its_charge():
+    follower = model.Follower(LINE_F, 0.07, 4e-6, r_src=10e3, c_in=0.2e-12,
+                              boost_vd=[-0.5, 0, 0.5], boost=[20e-6, 0, 20e-6], tau=20e-9, kick=4e-9)
+    source = model.ramp(10e-9, 0.8, 1.2)
+    solution = solve_ivp(follower.derivatives, (0, 400e-9), [0.8, 0.8, 0.0], args=(source,),
+                         max_step=0.05e-9, rtol=1e-9, atol=[1e-12, 1e-12, 1e-15], dense_output=True)
+    time = np.linspace(0, 400e-9, 8001)
+    line, v_in, boost = solution.sol(time)
+    fitted = model.fit_kick(time, [source(x) for x in time], v_in, boost, 10e3, 0.2e-12)
+    assert fitted == pytest.approx(4e-9, rel=0.02)
+
+
+def test_slope_and_boost_from_the_output():
+    vd = np.linspace(-0.5, 0.5, 101)
+    output = 4e-6 * (1 + 25 * vd**2) * np.tanh(vd / 0.07)
+    a = 4e-6 / model.slope_at_zero(vd, output, 0.02)
+    assert a == pytest.approx(0.07, rel=0.02)
+    boost = model.boost_from_output(vd, output, 4e-6, 0.07)
+    assert np.interp(0.4, vd, boost) == pytest.approx(16e-6, rel=1e-6)
+    assert np.interp(-0.4, vd, boost) == pytest.approx(16e-6, rel=1e-6)
+
+
+def test_falling_output_fails_the_slope():
+    vd = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(ModelError):
+        model.slope_at_zero(vd, -vd * 1e-4, 0.02)
+
+
+@pytest.mark.parametrize("arguments", [dict(c_line=0), dict(a=-0.07), dict(i_tail=0),
+                                       dict(r_src=10e3), dict(kick=1e-9)])
+def test_bad_follower_fails(arguments):
+    values = dict(c_line=LINE_F, a=0.07, i_tail=4e-6) | arguments
+    with pytest.raises(ModelError):
+        model.Follower(**values)
+
+
+# ------------------------------------------------------------------------------
+# model bench readers
+# ------------------------------------------------------------------------------
+def test_capacitance_results_read(tmp_path):
+    path = tmp_path / "results.txt"
+    path.write_text("c_out_8 = 2.04E-12\nc_in_8 = 2.0E-13\n")
+    assert modelbench.read_results(path) == {"c_out_8": 2.04e-12, "c_in_8": 2.0e-13}
+
+
+@pytest.mark.parametrize("text", ["", "c_out_8 = two\n", "c_out_8 2e-12\n"])
+def test_garbled_results_fail(tmp_path, text):
+    path = tmp_path / "results.txt"
+    path.write_text(text)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_results(path)
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_results(tmp_path / "results.txt")
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        modelbench.read_sweeps(tmp_path)
 
 
 # ------------------------------------------------------------------------------
