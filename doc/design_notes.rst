@@ -422,3 +422,48 @@ by 3.8% in one sample at cross_cold, so the hold capacitor XCKB was raised
 from 12 to 18 um2 with it. The slow fall is now 190 ns, and 217 ns in the
 worst sample (``signoff sim signoff/korebias.toml settle``, extracted layout).
 At 40 um2 the worst sample rose again to 221 ns.
+
+6. Model
+========
+
+6.1 Output current is not the tail current
+------------------------------------------
+The first follower model took I_tail + I_boost from the VSSL current and the
+tanh width from the ratio of output to VSSL current. The fitted width ran to
+its 1 V bound and the model settled in about 1 us against 88 and 145 ns from
+the transistors. At 0.4 V of error the tail sinks 112 to 121 uA, but the
+folding branch passes only 25 to 28 uA to the line. The model now takes a
+from the output current's slope at Vd = 0 (a = I_tail / g, 73 to 75 mV at tt)
+and the boost as it reaches the line, I_out / tanh(Vd / a) - I_tail (model
+bench at tt, extracted core).
+
+6.2 DC sweep of the core needs gmin stepping
+--------------------------------------------
+A DC sweep of the core against Vd needed dynamic gmin stepping at every point
+and took 30 s per curve. Each side is now a slow ramp from 0.5 V of error to
+none, the way a step's error closes, which takes about 2 s per curve.
+
+6.3 Capacitance read with the OTA active
+----------------------------------------
+With the input pin and the line driven together, the line read 1.81 pF with a
+2 pF load, because the OTA's transconductance lags by about 4 ns and adds a
+negative imaginary part. The output, INN and INP are now each driven alone
+with the others held. The line reads 2.18 pF and the input pin 0.20 pF at tt.
+
+6.4 Input pin moved by the cell
+-------------------------------
+With a passive input RC the model missed the transistors by +20% on the rise
+and -24% on the fall at tt, whatever the lag. The input pin is not passive.
+The kick capacitor XCKA drags the pin down by up to 80 mV while the boost
+builds, and pushes it up by up to 20 mV while the boost collapses, through the
+10 kohm source. This helps the rise settle and slows the fall. The input pin
+equation now carries a kick term, K dI_boost/dt, with K fitted from the cell
+step (4.2 to 8.7 ns, that is 4.2 to 8.7 fC per uA of boost, at tt). The fit of the
+lag needs the cell step's INN to move slower than the follower can slew. In
+hand runs of the fit on cell steps at tt (extracted core, not kept), a 20 ns
+RC on INN ran the lag fit to its 1 us bound and 36 ns left the fall 16% slow.
+With 45 to 120 ns the fast-mode error stayed within 10.4%, and 80 ns was
+kept. The model bench gives 9.4% at tt (fast mode) and 7.1%
+in low-power mode. At the other corners it gives 8.1 to 18.6% (``signoff sim
+signoff/korebias.toml model``, all five corners, extracted core), where no row
+holds it.
