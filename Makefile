@@ -9,10 +9,12 @@ CORES  ?= 4
 PYTHON_EXE ?= /opt/eda/bin/python3
 BOOST_CORNERS ?= tt slow fast cross_hot cross_cold
 
-.PHONY: sim boost crossings signoff test setup layout layout-png
+.PHONY: sim boost crossings signoff test setup layout layout-png plots plot-runs datasheet
 
+# the same private environment as .ci/run, so a system Python that refuses pip still works
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install --quiet -r requirements.txt
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -37,3 +39,16 @@ layout-png:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# A missed row gives signoff sim a non-zero exit, but the run's files are still
+# written, so the exit is ignored here and plots.py refuses a run that left none.
+plot-runs:
+	-signoff sim signoff/korebias.toml settle --corner tt --samples 0 --out build/plots/settle
+	-signoff sim signoff/korebias.toml trim --corner tt --samples 0 --out build/plots/trim
+	-signoff sim signoff/korebias.toml model --corner tt --samples 0 --out build/plots/model
+
+plots: plot-runs
+	$(PYTHON) tools/plots.py
+
+datasheet:
+	$(PYTHON) tools/datasheet.py
