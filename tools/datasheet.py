@@ -97,7 +97,7 @@ class DatasheetError(Exception):
 # ------------------------------------------------------------------------------
 # configuration
 # ------------------------------------------------------------------------------
-def read_config(path, seen=None):
+def read_config(path):
     """Corners, rows and cells of a sign-off configuration with its included files."""
     path = Path(path)
     if not path.is_file():
@@ -232,8 +232,8 @@ class Run:
         self.values = Path(values)
         self.config = read_config(config_path)
         self.corners = self.config["corners"]
-        self.report = read_report(self.values)
         self.results = read_values(self.values, self.corners)
+        self.report = read_report(self.values)
 
         for row in self.config["rows"]:
             if row not in ROWS:
@@ -329,8 +329,8 @@ def paragraph(text):
     return textwrap.wrap(" ".join(text.split()), WIDTH, break_on_hyphens=False) + [""]
 
 
-def title(number_, text):
-    heading = f"{SECTION}.{number_} {text}"
+def title(index, text):
+    heading = f"{SECTION}.{index} {text}"
     return [heading, "-" * len(heading), ""]
 
 
