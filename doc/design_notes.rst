@@ -467,3 +467,14 @@ kept. The model bench gives 9.4% at tt (fast mode) and 7.1%
 in low-power mode. At the other corners it gives 8.1 to 18.6% (``signoff sim
 signoff/korebias.toml model``, all five corners, extracted core), where no row
 holds it.
+
+6.5 Two sweep decks of the cell
+-------------------------------
+``make boost`` once swept kb_adapt alone, with the OTA's boost legs copied
+into its own deck and the kit's model files listed by hand, while the model
+needed the same curve on the drawn core. Both now use the model bench's sweep
+and cell step decks, run by ``signoff sim`` through its header, on the
+extracted core. The ``make boost`` figures quoted in the notes above are of the
+cell alone on its schematic. On the core the boost at 0.4 V of error is 107 to
+117 uA at tt, and the collapse lag at 4 uA is 16.3 to 30.2 ns over the five
+CI corners (``make boost``, extracted core).
