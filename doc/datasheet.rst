@@ -201,8 +201,13 @@ slightly above at 105 C, so it overstates the drift a little.
    reference (trim bench, ``signoff sim signoff/korebias.toml trim --corner
    tt``) and model, run by ``make plots``.
 
-The follower's step model integrates C dV/dt = (I_tail + I_boost) tanh(Vd /
-a), with the boost swept from the cell at each step's final input level and
-passed through a first-order lag fitted from a cell step. C, a and the tail
-come from block simulations at the corner. Section 4.6 compares its settling
-times with a transistor step of the same run.
+The follower's step model integrates three equations. The line obeys
+C dV/dt = (I_tail + I_boost) tanh(Vd / a), with the boost as it reaches the
+line, swept on the core at each step's final input level. The boost follows
+its static curve through a first-order lag, and the input pin sits behind the
+10 kohm source with its own capacitance. The pin also carries the charge that
+the cell's kick capacitor returns to it as the boost builds and collapses,
+because the pin sags by up to 80 mV while the boost builds. C, a, I_tail and
+the input capacitance come from block simulations at the corner, and the lag
+and the kick are fitted from a cell step with INN behind an 80 ns RC. Section
+4.6 compares its settling times with a transistor step of the same run.

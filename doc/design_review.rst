@@ -106,8 +106,12 @@ the current revision.
      - blocks model_settle
      - Sweep at each step's final level with a fitted lag; R sized from
        UT ln K / R.
-     - model at tt, not built yet; core current 2.00 uA at tt in the
-       reference's own testbench, with R sized from simulation
+     - model at tt: 9.4% (fast mode, larger of both directions) with the
+       boost taken at each final level, a fitted lag and a fitted input kick,
+       extracted core (``signoff sim signoff/korebias.toml model``); reference
+       model drift 28.1% against 27.0% from the trim bench at tt; core current
+       2.00 uA at tt in the reference's own testbench, with R sized from
+       simulation
    * - 12
      - 5.5 mV um for the lvt pair gives 1.73 mV for a 20 um2 pair.
      - cosmetic
