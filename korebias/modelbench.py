@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from korebias import measure, model
+from korebias.trimbench import BenchError, read_results
 
 SWEEP_LEVELS = (0.8, 1.0, 1.2)
 SWEEP_VD = 0.5
@@ -34,10 +35,6 @@ LAG_WINDOW = 400e-9
 LAG_OHM, LAG_F = 80e3, 1e-12
 CELL_STEP_S = (100e-9, 1.1e-6)
 SLOPE_SPAN = 0.02
-
-
-class BenchError(Exception):
-    """A simulation that failed or left no result."""
 
 
 # ------------------------------------------------------------------------------
@@ -65,6 +62,14 @@ Cw_vbnc vbnc 0 20f
 def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=9", *lines, ".endc", ".end", ""])
+
+
+def both_modes(analysis, name, vectors):
+    """Control lines that run one analysis in each mode and write NAME_MODE.dat."""
+    runs = []
+    for mode, fast in MODES.items():
+        runs += [f"alterparam fast = {fast}", "reset", analysis, f"wrdata {name}_{mode}.dat {vectors}"]
+    return runs
 
 
 def sweep_deck(header, netlist):
@@ -97,10 +102,7 @@ def cell_step_deck(header, netlist):
     closes faster than the line can move, the cell's lag cannot be told apart
     from the OTA's own dead time and the fit runs to its bound.
     """
-    runs = []
-    for mode, fast in MODES.items():
-        runs += [f"alterparam fast = {fast}", "reset", "tran 0.1n 2u 0 0.2n",
-                 f"wrdata step_{mode}.dat v(vsrc) v(inp) v(inn) i(vssl) i(eout)"]
+    runs = both_modes("tran 0.1n 2u 0 0.2n", "step", "v(vsrc) v(inp) v(inn) i(vssl) i(eout)")
     return f"""* cell step
 {fixture(header, netlist)}
 Vsrc vsrc 0   PWL(0 0.8 {CELL_STEP_S[0]:g} 0.8 {CELL_STEP_S[0] + 1e-9:g} 1.2 {CELL_STEP_S[1]:g} 1.2 {CELL_STEP_S[1] + 1e-9:g} 0.8)
@@ -138,10 +140,7 @@ Cline out 0 {LINE_F:g}
 
 def tran_deck(header, netlist):
     """The transistor step: 0.4 V up at 1 us and down at 3 us through the source resistance."""
-    runs = []
-    for mode, fast in MODES.items():
-        runs += [f"alterparam fast = {fast}", "reset", "tran 0.2n 5u 0 0.5n",
-                 f"wrdata tran_{mode}.dat v(vsrc) v(out)"]
+    runs = both_modes("tran 0.2n 5u 0 0.5n", "tran", "v(vsrc) v(out)")
     return f"""* transistor step
 {fixture(header, netlist)}
 Vsrc  vsrc 0   PWL(0 0.8 1u 0.8 1.001u 1.2 3u 1.2 3.001u 0.8)
@@ -162,24 +161,6 @@ def run_ngspice(folder, name, text):
     (Path(folder) / (name + ".log")).write_text(log)
     if done.returncode != 0 or re.search(r"^\s*Error", log, re.M):
         raise BenchError(f"ngspice failed on {name}; see {name}.log")
-
-
-def read_results(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise BenchError(f"{path}: unparsed line '{line}'")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{path}: unparsed value in '{line}'") from None
-    if not values:
-        raise BenchError(f"{path}: empty")
-    return values
 
 
 def read_sweeps(folder):

@@ -95,6 +95,8 @@ def read_results(path):
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             raise BenchError(f"{path}: unparsed value in '{line}'") from None
+    if not values:
+        raise BenchError(f"{path}: empty")
     return values
 
 
