@@ -142,29 +142,52 @@ def worst(values):
 # ------------------------------------------------------------------------------
 # settle bench
 # ------------------------------------------------------------------------------
-def settle_figures(columns, source="v(vsrc)", line="v(vline)"):
-    """Rise and fall settling (ns) and worst overshoot (%) of one mode's record."""
+def settle_steps(columns, source="v(vsrc)"):
+    """Each step of one mode's record by direction: (t_step, t_end, start, final_target)."""
     time = column(columns, "time")
     vsrc = column(columns, source)
-    vline = column(columns, line)
     edges = step_edges(time, vsrc)
     if len(edges) != 2:
         raise MeasureError(f"expected a rising and a falling step, found {len(edges)}")
 
-    figures = {}
-    overshoots = []
+    steps = {}
     bounds = [edges[1][0], time[-1]]
     for (t_step, start), t_end in zip(edges, bounds):
         final_target = np.interp(t_end, time, vsrc)
         direction = "rise" if final_target > start else "fall"
-        if direction in figures:
+        if direction in steps:
             raise MeasureError("both steps go the same way")
+        steps[direction] = (t_step, t_end, start, final_target)
+    return steps
+
+
+def settle_figures(columns, source="v(vsrc)", line="v(vline)"):
+    """Rise and fall settling (ns) and worst overshoot (%) of one mode's record."""
+    time = column(columns, "time")
+    vline = column(columns, line)
+    figures = {}
+    overshoots = []
+    for direction, (t_step, t_end, start, final_target) in settle_steps(columns, source).items():
         figures[direction] = settling_time(time, vline, t_step, t_end, start, final_target) * 1e9
         overshoots.append(overshoot_pct(time, vline, t_step, t_end, start, final_target))
-    if set(figures) != {"rise", "fall"}:
-        raise MeasureError("a rising and a falling step are both needed")
     figures["overshoot"] = worst(overshoots)
     return figures
+
+
+def fall_peak(columns, source="v(vsrc)", current="i(vssl)"):
+    """Largest current (A) out of the VSSL pin during the falling step of one mode's record."""
+    time = column(columns, "time")
+    value = column(columns, current)
+    t_step, t_end, _, _ = settle_steps(columns, source)["fall"]
+    return float(value[_window(time, t_step, t_end)].max())
+
+
+def mode_ratio(fast_peak, lp_peak):
+    """Fast over low-power peak; refuses a peak that is not a current out of the pin."""
+    for name, peak in (("fast", fast_peak), ("low-power", lp_peak)):
+        if not (math.isfinite(peak) and peak > 0):
+            raise MeasureError(f"{name} peak current {peak:g} A does not flow out of VSSL")
+    return fast_peak / lp_peak
 
 
 # ------------------------------------------------------------------------------
@@ -347,13 +370,20 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "settle":
+            peaks = {}
             for mode in ("fast", "lp"):
-                figures = settle_figures(read_wrdata(folder / f"settle_{mode}.dat"))
+                columns = read_wrdata(folder / f"settle_{mode}.dat")
+                figures = settle_figures(columns)
                 print(f"{mode}_rise_ns = {figures['rise']:.2f}")
                 print(f"{mode}_fall_ns = {figures['fall']:.2f}")
                 print(f"{mode}_overshoot_pct = {figures['overshoot']:.3f}")
                 if mode == "fast":
                     print(f"fast_settle_ns = {worst([figures['rise'], figures['fall']]):.2f}")
+                peaks[mode] = fall_peak(columns)
+            ratio = mode_ratio(peaks["fast"], peaks["lp"])
+            print(f"fast_fall_peak_ua = {peaks['fast'] * 1e6:.3f}")
+            print(f"lp_fall_peak_ua = {peaks['lp'] * 1e6:.3f}")
+            print(f"mode_peak_ratio = {ratio:.3f}")
         elif argv[1] == "startup":
             t_start, notes = startup_figures(folder)
             for note in notes:

@@ -12,6 +12,7 @@ from korebias.measure import MeasureError
 
 TAU = 36e-9
 LN100 = math.log(100.0)
+REST_TAIL = 4e-6
 
 
 # ------------------------------------------------------------------------------
@@ -33,14 +34,19 @@ def source_step(time, t_step, start, final, edge=1e-9):
     return start + (final - start) * np.clip((time - t_step) / edge, 0.0, 1.0)
 
 
-def record(tau_rise, tau_fall, t_rise=1e-6, t_fall=3e-6, t_end=5e-6):
+def boost_pulse(time, t_step, peak, tau=20e-9):
+    return np.where(time >= t_step, peak * np.exp(-np.clip(time - t_step, 0.0, None) / tau), 0.0)
+
+
+def record(tau_rise, tau_fall, t_rise=1e-6, t_fall=3e-6, t_end=5e-6, rise_peak=30e-6, fall_peak=40e-6):
     time = np.unique(np.concatenate([np.linspace(0, t_end, 50001),
                                      [t_rise, t_rise + 1e-9, t_fall, t_fall + 1e-9]]))
     vsrc = source_step(time, t_rise, 0.8, 1.2) + source_step(time, t_fall, 0.0, -0.4)
     vline = np.where(time < t_fall,
                      rc_step(time, t_rise, 0.8, 1.2, tau_rise),
                      rc_step(time, t_fall, 1.2, 0.8, tau_fall))
-    return {"time": time, "v(vsrc)": vsrc, "v(vline)": vline}
+    ivssl = REST_TAIL + boost_pulse(time, t_rise, rise_peak) + boost_pulse(time, t_fall, fall_peak)
+    return {"time": time, "v(vsrc)": vsrc, "v(vline)": vline, "i(vssl)": ivssl}
 
 
 def write_wrdata(path, columns):
@@ -155,6 +161,60 @@ def test_settle_command_prints_the_slower_fast_step(cases, tmp_path, monkeypatch
     assert float(printed["fast_settle_ns"]) == pytest.approx(slower, rel=3e-3)
     assert float(printed["fast_settle_ns"]) == pytest.approx(max(float(printed["fast_rise_ns"]),
                                                                  float(printed["fast_fall_ns"])))
+
+
+# ------------------------------------------------------------------------------
+# peak VSSL current of the falling step
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("rise_peak, fall_peak", [(60e-6, 20e-6), (20e-6, 60e-6)])
+def test_fall_peak_ignores_the_rising_step(rise_peak, fall_peak):
+    columns = record(TAU, TAU, rise_peak=rise_peak, fall_peak=fall_peak)
+    # the rising pulse has decayed by 100 time constants at the falling edge
+    assert measure.fall_peak(columns) == pytest.approx(REST_TAIL + fall_peak, rel=1e-9)
+
+
+def test_fall_peak_needs_the_current(tmp_path):
+    columns = record(TAU, TAU)
+    del columns["i(vssl)"]
+    path = tmp_path / "settle_fast.dat"
+    write_wrdata(path, columns)
+    with pytest.raises(MeasureError):
+        measure.fall_peak(measure.read_wrdata(path))
+
+
+def test_mode_ratio_is_fast_over_low_power():
+    assert measure.mode_ratio(44e-6, 11e-6) == pytest.approx(4.0)
+    assert measure.mode_ratio(11e-6, 44e-6) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("fast_peak, lp_peak", [(44e-6, 0.0), (44e-6, -11e-6), (-44e-6, 11e-6), (44e-6, math.nan)])
+def test_mode_ratio_refuses_a_peak_into_the_pin(fast_peak, lp_peak):
+    with pytest.raises(MeasureError):
+        measure.mode_ratio(fast_peak, lp_peak)
+
+
+@pytest.mark.parametrize("fast_fall, lp_fall", [(40e-6, 10e-6), (10e-6, 40e-6)])
+def test_settle_command_prints_the_peaks_and_their_ratio(cases, tmp_path, monkeypatch, capsys, fast_fall, lp_fall):
+    write_wrdata(tmp_path / "settle_fast.dat", record(TAU, TAU, rise_peak=90e-6, fall_peak=fast_fall))
+    write_wrdata(tmp_path / "settle_lp.dat", record(TAU, TAU, rise_peak=5e-6, fall_peak=lp_fall))
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_fast.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "settle"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    fast_peak = (REST_TAIL + fast_fall) * 1e6
+    lp_peak = (REST_TAIL + lp_fall) * 1e6
+    assert float(printed["fast_fall_peak_ua"]) == pytest.approx(fast_peak, abs=1e-3)
+    assert float(printed["lp_fall_peak_ua"]) == pytest.approx(lp_peak, abs=1e-3)
+    assert float(printed["mode_peak_ratio"]) == pytest.approx(fast_peak / lp_peak, abs=1e-3)
+
+
+def test_settle_command_fails_without_the_current(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "settle_fast.dat", record(TAU, TAU))
+    columns = record(TAU, TAU)
+    del columns["i(vssl)"]
+    write_wrdata(tmp_path / "settle_lp.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "settle"]) == 1
 
 
 def test_settle_command_fails_without_records(tmp_path, monkeypatch):
