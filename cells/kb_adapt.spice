@@ -56,7 +56,7 @@ XMNC  NCOMP  NCOMP  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.5  nf=1 ad
 * ------------------------------------------------------------------------------
 XM7   SENSEP SENSEP VDDL   VDDL sky130_fd_pr__pfet_01v8     w=8   l=0.25 nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ same unit as XMPC
 XM7L  SENSEP SENSEP LOWPOWER VDDL sky130_fd_pr__pfet_01v8   w=24  l=0.25 nf=6 ad=6.96  as=6.96  pd=54.9 ps=54.9 $ three units, outputs drop to 1/4
-XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=4   l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ on when MODE low
+XMSW  LOWPOWER MODE VDDL   VDDL sky130_fd_pr__pfet_01v8     w=64  l=0.25 nf=16 ad=18.56 as=18.56 pd=146.6 ps=146.6 $ on when MODE low, wide for XM7L's share
 XM8   NOUT   SENSEP VDDL   VDDL sky130_fd_pr__pfet_01v8     w=8   l=0.25 nf=2 ad=2.32  as=2.32  pd=18.3 ps=18.3 $ copy of XM7
 
 * ------------------------------------------------------------------------------

@@ -159,7 +159,7 @@ CASCODES = [pmos(5000, 500, "mirror fold_p mirror", "pcas pcas"),
 SAMPLING = [pmos(4000, 250, "VDDL NCOMP VDDL COMPP VDDL NCOMP VDDL", "COMPP " * 6),
             pmos(4000, 250, "NOUT VDDL SENSEP VDDL NOUT", "SENSEP " * 4),
             pmos(4000, 250, "SENSEP LOWPOWER " * 3 + "SENSEP", "SENSEP " * 6),
-            pmos(4000, 500, "LOWPOWER VDDL", "MODE"),
+            pmos(4000, 250, "LOWPOWER VDDL " * 8 + "LOWPOWER", "MODE " * 16),
             pmos(3000, 3000, "VDDL VDDL VDDL", "REFB REFB")]
 
 # ------------------------------------------------------------------------------
