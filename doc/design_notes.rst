@@ -338,6 +338,23 @@ The OTA drew 10.7 uA with nine-unit folding sources. Seven units bring it to
 8.6 uA at tt, still above the 7 uA budget. The total quiescent current is
 32.4 uA at tt (iq bench).
 
+3.23 Low-power leg starved by the mode switch
+---------------------------------------------
+The peak VSSL current of the fast falling step was only 2.06 to 2.28 times
+that of the low-power step, against at least 3 in the mode_peak_ratio row
+(settle bench, ``signoff sim signoff/korebias.toml settle`` at the five CI
+corners, extracted core). At the low-power peak the mode switch XMSW (w=4
+l=0.5) dropped 42 mV, and XM7L, whose source sits behind it, carried 1.4
+times the current of XM7 instead of three times (schematic at tt, device
+currents probed in the settle deck). XMSW is now w=64 l=0.25 in 16 fingers.
+It drops 1.8 mV at that peak, where XM7L carries 2.9 times XM7, and the ratio
+is 3.15 to 3.43 on the extracted core. It stays below 4 because both peaks
+contain the 4 uA tail, the copy from XM7 to the tail sink XM10 is about 9%
+lower at 100 uA than at 30 uA, and in fast mode the error has closed further
+when the boost peaks (schematic, fast corner). The fast settling figures moved
+by 0.23 ns at most, and the low-power fall is 5 to 8 ns slower, 253.4 ns at
+slow.
+
 4. Integration
 ==============
 

@@ -118,7 +118,8 @@ the current revision.
        neither the settle rows nor the model's boost curve.
      - would fail the faults check
      - The mode_dead patch changes the schematic and the layout script alike.
-     - faults check with the core drawn (not built yet)
+     - faults check with the core drawn: mode_dead caught by its row (finding
+       19). The model figure with and without the patch is not built yet
 
 2. Second reading
 =================
@@ -255,9 +256,20 @@ not yet had a separate review reading.
        low-power boost may miss no settling row, because a quarter of the
        new boost still settles a step in about 200 to 240 ns.
      - would fail the faults check
-     - The mode_dead fault is not planted yet. It will name a row on the
-       ratio of the fast and low-power peak boost currents.
-     - not built yet; listed in signoff/pending
+     - The settle bench prints the peak VSSL current of the fast and
+       low-power falling steps, and the own row mode_peak_ratio holds their
+       ratio at 3 or more at every corner. The mode_dead fault ties the mode
+       switch's gate to VSS in the cell's netlist and in the drawn core, and
+       names that row. The first run gave 2.06 to 2.28, so the mode switch
+       was widened (korebias design notes, note 3.23).
+     - ``signoff sim signoff/korebias.toml settle`` at the five CI corners,
+       extracted core: ratio 3.15 to 3.43 (103.7 and 30.5 uA at tt), met.
+       With the fault planted by hand in a copy the ratio is 1.00 at tt and
+       the fast fall still settles in 201.0 ns. The faults check of
+       ``signoff run signoff/korebias.toml --only spec,faults`` catches
+       mode_dead with 1.00 at all five corners. In both commands kb_core is
+       simulated from its extracted layout, because it has a layout key,
+       although signoff labels the figures schematic
    * - 20
      - Stale trim constants. A script written with F = 48 picks code 3 for
        a part 25% high, 2.4% high before the supply and array terms, where
