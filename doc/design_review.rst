@@ -123,7 +123,13 @@ the current revision.
      - would fail the faults check
      - The mode_dead patch changes the schematic and the layout script alike.
      - faults check with the core drawn: mode_dead caught by its row (finding
-       19). The model figure with and without the patch is not built yet
+       19). The model bench at tt (``signoff sim signoff/korebias.toml model
+       --corner tt``, extracted core) ran once on the design and once with the
+       patch applied to a copy and the layout redrawn. The model's fast
+       settling moved from 150.8 to 197.5 ns (+31%) and the transistors' from
+       145.1 to 201.3 ns, so the fault moves the model's boost curve. The
+       model's fast-mode error went from 9.3% to 1.9%, because fast mode then
+       runs the low-power boost, where the model is closest.
 
 2. Second reading
 =================

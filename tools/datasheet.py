@@ -52,6 +52,7 @@ ROWS = {
     "pm_fast":                    (CORNER_TABLE, "Fast phase margin"),
     "pm_lp":                      (CORNER_TABLE, "Low-power phase margin"),
     "noise_100k":                 (CORNER_TABLE, "Noise at 100 kHz, fast"),
+    "mode_peak_ratio":            (CORNER_TABLE, "Peak VSSL current, fast over low-power fall"),
     "iref_trim":                  (TRIM_TABLE, "Trimmed error, 1.62 to 1.98 V"),
     "iref_untrimmed":             (TRIM_TABLE, "Untrimmed error, 1.62 to 1.98 V"),
     "iref_drift":                 (TRIM_TABLE, "Trimmed drift, 0 to 105 C"),
