@@ -492,6 +492,6 @@ into its own deck and the kit's model files listed by hand, while the model
 needed the same curve on the drawn core. Both now use the model bench's sweep
 and cell step decks, run by ``signoff sim`` through its header, on the
 extracted core. The ``make boost`` figures quoted in the notes above are of the
-cell alone on its schematic. On the core the boost at 0.4 V of error is 107 to
-117 uA at tt, and the collapse lag at 4 uA is 16.3 to 30.2 ns over the five
+cell alone on its schematic. On the core the boost at 0.4 V of error is 107 uA
+at tt inside the line range, and the collapse lag at 4 uA is 16.4 to 30.4 ns over the five
 CI corners (``make boost``, extracted core).

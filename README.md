@@ -46,8 +46,9 @@ estimated wire loads. signoff names every figure of the models configuration
 figure is the worst over the five CI corners unless the row names fewer: tt
 (1.80 V, 27 C), slow (ss, high passives, 1.62 V, 0 C), fast (ff, low
 passives, 1.98 V, 105 C), cross_hot (ff, high passives, 1.62 V, 105 C) and
-cross_cold (ss, low passives, 1.62 V, 0 C). Mismatch rows use fixed seeds. No
-figure comes from the model, which is not built yet.
+cross_cold (ss, low passives, 1.62 V, 0 C). Mismatch rows use fixed seeds. The
+model's figures come from the model bench, which builds the model from block
+simulations of the extracted core and compares it with a transistor step.
 
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -80,7 +81,7 @@ The quiescent current comes from the extracted core on VDDL and the schematic
 blocks on VDD. The crossings outside CI are recorded in doc/crossings.rst
 (`make crossings`), where every row and the 50 mV saturation rule hold. The
 adaptive cell's boost curve at tt, from `make boost`, is shown in
-doc/boost.png (schematic), and the drawn core in doc/kb_core_layout.png.
+doc/boost.png (extracted core), and the drawn core in doc/kb_core_layout.png.
 The datasheet, doc/datasheet.rst, gives every figure at each corner in both
 modes, with its tables generated from the sign-off results.
 
@@ -109,8 +110,9 @@ the tests, draws the core, runs `signoff run` on every configuration in
 `signoff/` and prints the open items.
 
 Other targets serve the design work. `make sim BENCH=settle CORNER=tt` runs
-one bench at one corner. `make boost` sweeps the adaptive cell at every CI
-corner (`CORNER=tt` for one), `make crossings` runs each block's shortest
+one bench at one corner. `make boost` sweeps the adaptive cell inside the
+drawn core at every CI corner (`CORNER=tt` for one), through `signoff sim
+tools/boost.toml` with the model bench's own sweep and cell step decks, `make crossings` runs each block's shortest
 bench at the crossings outside CI and writes doc/crossings.rst, and `make
 signoff` runs the whole sign-off. `make layout` draws the core into
 `build/kb_core.gds`, and `make layout-png` also renders
@@ -161,7 +163,7 @@ The repository is laid out as follows.
 | benches/ | ngspice testbenches and the shared load fixture |
 | korebias/ | measurement, trim script, trim and model testbenches, and the model (Python) |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
-| tools/boost.py | adaptive cell sweep and step (`make boost`) |
+| tools/boost.py, tools/boost.toml | adaptive cell sweep and step on the core, run by signoff (`make boost`) |
 | tools/crossings.py | block benches at the crossings outside CI (`make crossings`) |
 | layout/kb_core.py | the drawn core, kb_ota and kb_adapt (`make layout`) |
 | signoff/ | sign-off configurations of the macro and of the drawn core, the crossed corners they share, the locked limits and the open items |
