@@ -37,7 +37,7 @@ MODEL_BENCH = "model"
 MODEL_LOG = "command.log"
 VERDICTS = ("PASS", "OPEN", "FAIL")
 DECIMALS = {"ns": 1, "%": 2, "deg": 1, "uA": 2, "us": 2, "codes": 0, "mV": 2,
-            "nV/rtHz": 1, "um2": 0}
+            "nV/rtHz": 1, "um2": 0, "": 2}
 
 # table and label of every row that the datasheet places
 CORNER_TABLE, TRIM_TABLE, TYPICAL_TABLE, MISMATCH_TABLE, CORE_TABLE, LAYOUT_TABLE, MODEL_TABLE = (
@@ -176,7 +176,8 @@ def read_values(path, corners):
 
     results = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS) or not all(field.strip() for field in fields[:2] + fields[3:4]):
+        # a ratio row has no unit, so only the row, place and value must be present
+        if len(fields) != len(COLUMNS) or not all(field.strip() for field in fields[:3]):
             raise DatasheetError(f"{path}:{number}: garbled line {fields}")
         row, where, value, unit, _ = fields
         try:

@@ -53,29 +53,33 @@ simulations of the extracted core and compares it with a transistor step.
 | Figure | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
 | Fast rise, 0.8 to 1.2 V, 1% | 250 ns | 88.3 ns | tt | extracted core | korebias CI |
-| Fast fall, 1.2 to 0.8 V, 1% | 250 ns | 145.0 ns | tt | extracted core | korebias CI |
-| Fast rise / fall, all corners | 250 ns | 138.0 / 190.4 ns | slow | extracted core | korebias CI |
-| Fast settling, larger of both (core_settle) | 250 ns | 190.4 ns | slow | extracted core | kb_core CI |
-| Fast rise / fall, 5 mismatch samples at tt, slow, cross_hot, cross_cold | 250 ns | 172.4 / 216.5 ns | slow | extracted core | korebias CI |
-| Overshoot, fast / low-power | 5% | 0.83% / 0.23% | fast | extracted core | korebias CI |
-| Fast overshoot, 5 mismatch samples at slow, cross_hot, cross_cold | 5% | 0.50% | cross_hot | extracted core | korebias CI |
+| Fast fall, 1.2 to 0.8 V, 1% | 250 ns | 144.9 ns | tt | extracted core | korebias CI |
+| Fast rise / fall, all corners | 250 ns | 137.8 / 190.2 ns | slow | extracted core | korebias CI |
+| Fast settling, larger of both (core_settle) | 250 ns | 190.2 ns | slow | extracted core | kb_core CI |
+| Fast rise / fall, 5 mismatch samples at tt, slow, cross_hot, cross_cold | 250 ns | 157.7 / 214.3 ns | slow | extracted core | korebias CI |
+| Overshoot, fast / low-power | 5% | 0.84% / 0.22% | fast | extracted core | korebias CI |
+| Fast overshoot, 5 mismatch samples at slow, cross_hot, cross_cold | 5% | 1.09% | cross_cold | extracted core | korebias CI |
 | Phase margin, fast / low-power | 60 deg min | 77.2 / 77.2 deg | cross_cold | extracted core | korebias CI |
-| Low-power rise / fall (printed) | none | 181.4 / 245.1 ns | slow | extracted core | korebias CI |
+| Peak VSSL current of the falling step, fast over low-power | 3 min | 3.15 (3.40 at tt) | fast | extracted core | korebias CI |
+| Low-power rise / fall (printed) | none | 182.5 / 253.4 ns | slow | extracted core | korebias CI |
 | Tail at VSSL, 0.8 / 1.0 / 1.2 V in | 3.8 to 4.2 uA | 3.84 to 4.11 uA | tt | extracted core | korebias CI |
 | Total quiescent current | 50 uA | 32.6 uA | tt | extracted core and schematics | korebias CI |
 | Trimmed output error, worse output | +-3% | +0.84% | fast, 1.98 V | schematic | korebias CI |
 | Trimmed error, 10 mismatch samples | +-3% | -1.15% / -1.47% | tt / cross_cold | schematic | korebias CI |
 | Untrimmed error (printed) | none | -12.1% to +20.2% | cross_hot / cross_cold | schematic | korebias CI |
 | Trimmed drift, 0 to 105 C (printed) | none | 26.9% to 27.1% | all | schematic | korebias CI |
+| Trimmed drift, 0 to 105 C, reference model | none | 28.1% | all | model | korebias CI, trim bench |
 | Spare trim codes, nominal / 10 samples | 2 min | 4 / 3 | cross_cold | schematic | korebias CI |
 | Largest trim step, nominal / 10 samples | 2% | 1.73% / 1.85% | cross_cold | schematic | korebias CI |
 | Smallest trim step, nominal / 10 samples | above 0 | 1.17% / 1.27% | cross_hot / tt | schematic | korebias CI |
 | Start-up after 1.62 V, later output | 20 us | 7.4 us | slow, 1 us ramp | schematic | korebias CI |
-| Offset, 3 sigma of 30 samples (stretch) | 15 mV | 6.4 mV | tt | extracted core | korebias CI |
+| Offset, 3 sigma of 30 samples (stretch) | 15 mV | 7.9 mV | tt | extracted core | korebias CI |
 | Noise at 100 kHz (stretch, from .noise) | 100 nV/rtHz | 82.5 nV/rtHz | cross_hot | extracted core | korebias CI |
-| Core area (printed) | none | 16414 um2 | | layout | kb_core CI |
-| DRC (KLayout and Magic) / LVS / extraction | zero, match | zero / match / 1054 fF wiring | | layout | kb_core CI |
-| Model against transistors | 15% | not built | | | |
+| Core area (printed) | none | 16613 um2 | | layout | kb_core CI |
+| DRC (KLayout and Magic) / LVS / extraction | zero, match | zero / match / 1082 fF wiring | | layout | kb_core CI |
+| Fast settling, model against transistors (larger of both steps) | 15% | 9.3% (150.8 against 145.1 ns) | tt | model on the extracted core | korebias CI, model bench |
+| Low-power settling, model against transistors | none | 1.9% | tt | model on the extracted core | korebias CI, model bench |
+| Planted faults: trim_weight, mode_dead / pair_cross | caught | caught / caught | | schematic and layout | korebias CI / kb_core CI |
 
 The quiescent current comes from the extracted core on VDDL and the schematic
 blocks on VDD. The crossings outside CI are recorded in doc/crossings.rst
@@ -149,9 +153,11 @@ the layout (`PYTHON_EXE`, by default `/opt/eda/bin/python3`), and `signoff`,
 the sign-off command installed on the machine, which also runs Magic, netgen
 and KLayout for the drawn core. `signoff` judges every row of the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
-off. In this revision signoff/kb_core.toml ends with SIGNOFF PASS and
-signoff/korebias.toml with SIGNOFF OPEN, because the items in
-`signoff/pending` are still open.
+off. In this revision both configurations end with SIGNOFF PASS. The items
+left in `signoff/pending` are the project's own design targets, which no row
+of the specification holds: the boost's collapse lag, the reference unit's
+inversion coefficient and the schematic target for fast settling over
+mismatch. CI prints them after the sign-off.
 
 ## 6. Files
 
