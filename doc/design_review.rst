@@ -226,10 +226,10 @@ not yet had a separate review reading.
        capacitor that drags the falling follower down, and a smaller NMOS
        mirror in the OTA whose gate recovers after the slew. Own row holds
        the fast overshoot over 5 samples at slow, cross_hot and cross_cold.
-     - settle: fast overshoot 0.83% worst at five corners, 0.50% worst
+     - settle: fast overshoot 0.84% worst at five corners, 1.09% worst
        over the samples at slow, cross_hot and cross_cold. Met. The boost
-       still falls 15.5 to 50.1 ns after the error closes, against 5 ns
-       (``make boost``), listed in signoff/pending
+       still falls 16.4 to 30.4 ns after the error closes, against 5 ns
+       (``make boost`` on the extracted core), listed in signoff/pending
    * - 16
      - The slow falling step has 12 ns of margin before any layout
        parasitic. Two lvt Vgs below a 0.8 V input leave the replica shunts
@@ -237,10 +237,12 @@ not yet had a separate review reading.
      - risks settle_fall once drawn
      - One lvt Vgs below the input (a follower of the opposite input under
        each sensing device). Schematic target of 208 ns at every CI corner.
-     - settle: slow fall 190.4 ns on the extracted core, 216.5 ns worst
-       over the samples. Met. ``make boost``: 16.9 uA at 0.15 V at slow
-       against 23.5 uA at tt. The 208 ns schematic target is missed by one
-       slow sample (211.9 ns), listed in signoff/pending
+     - settle: slow fall 190.2 ns on the extracted core, 214.3 ns worst
+       over the samples. Met. ``make boost`` on the extracted core: 15.2 uA
+       at 0.15 V at slow against 22.9 uA at tt. The 208 ns schematic target
+       is missed by one slow sample (211.95 ns, ``signoff sim
+       signoff/korebias.toml settle --schematic``), listed in
+       signoff/pending
    * - 17
      - Mismatch rows at tt only, where the margins are widest. Over 5
        samples the fall reached 217.4 ns at ss with low passives, and every
@@ -248,8 +250,8 @@ not yet had a separate review reading.
      - row too weak
      - Own mismatch rows of fast settling at tt, slow, cross_hot and
        cross_cold, and of fast overshoot at slow, cross_hot and cross_cold.
-     - settle_rise_mismatch and settle_fall_mismatch, 20 samples: 172.4
-       and 216.5 ns worst. Met
+     - settle_rise_mismatch and settle_fall_mismatch, 20 samples: 157.7
+       and 214.3 ns worst. Met
    * - 18
      - The 50 mV saturation rule is missed. Least margins -335.7 mV (replica
        shunt, 0.8 V in, slow), -110 mV (foot follower, 1.2 V in, ff at
@@ -317,5 +319,6 @@ not yet had a separate review reading.
      - risks settle rows once drawn
      - Boost of at least 15 uA at 0.25 V, schematic target of 208 ns at
        every CI corner.
-     - ``make boost``: at least 47.1 uA at 0.25 V at every CI corner.
-       settle: 190.4 ns worst on the extracted core. Met
+     - ``make boost`` on the extracted core: at least 44.5 uA at 0.25 V
+       at every CI corner. settle: 190.2 ns worst on the extracted core.
+       Met
