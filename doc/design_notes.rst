@@ -95,6 +95,20 @@ its body factor (about 1.25). R was sized from simulation (33.5 kohm for
 specific current that the slope of sqrt(Id) against Vgs gives, and 0.126 from
 the ratio of gm/Id at 1.97 uA to its value at 1.97 nA.
 
+1.11 Inversion coefficient read from gm/Id
+------------------------------------------
+The unit's gm/Id at 1.97 uA is 24.1 /V against 26.8 /V at 1.97 nA, which reads
+as an inversion coefficient of 0.125 against the plan's 0.1. Three widths of
+the unit were swept alone at its own drain voltage of 0.22 V (tt, hand decks
+of one nfet_01v8 with l = 2 and 18 fingers, not kept): 1.3, 1.6 and 2.0 times
+its width gave 0.115, 0.108 and 0.100. A true inversion coefficient falls with
+1/W and would have halved at twice the width, so most of the gm/Id drop is the
+model's slope factor changing over three decades of current and not the
+unit's inversion. The specific current from the slope of sqrt(Id) gives 0.043
+to 0.057, inside the limit. The unit keeps its width, because twice the area
+would only meet the gm/Id reading at the limit and slows the start-up
+(note 1.8).
+
 2. Line driver OTA
 ==================
 
