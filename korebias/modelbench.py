@@ -11,16 +11,15 @@ Figures go to stdout as 'name = value'.
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from korebias import measure, model
-from korebias.trimbench import BenchError, read_results
+from korebias.trimbench import BenchError, read_results, simulate
 
+ROOT = Path(__file__).resolve().parent.parent
 SWEEP_LEVELS = (0.8, 1.0, 1.2)
 SWEEP_VD = 0.5
 SWEEP_HOLD, SWEEP_RAMP = 0.5e-6, 4e-6
@@ -40,8 +39,15 @@ SLOPE_SPAN = 0.02
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------
-def fixture(header, netlist):
-    """Reference and core with their supplies, as kb_top wires them."""
+def fixture(header, netlist, root=ROOT):
+    """Reference and core with their supplies, as kb_top wires them.
+
+    The mode resistor and the bias wire loads are read from the fixture and the
+    top cell, as the noise deck reads them.
+    """
+    mode = model.element_value(Path(root) / "benches" / "fixture.spice", "Rmode")
+    wires = {name: model.element_value(Path(root) / "cells" / "kb_top.spice", name)
+             for name in ("Cw_vbn", "Cw_vbnc")}
     return f""".include {header}
 .include {netlist}
 
@@ -50,12 +56,12 @@ Vdd   vdd   0 {{vdd}}
 Vddl  vddl  0 {{vdd}}
 Vssl  vssl  0 0
 Vmode modes 0 {{fast * vdd}}
-Rmode modes mode 1k
+Rmode modes mode {mode}
 
 xr vdd 0 vbn vbnc vbp vbpc kb_ref
 xc vddl vssl 0 inp inn out vbn vbnc mode kb_core
-Cw_vbn  vbn  0 20f
-Cw_vbnc vbnc 0 20f
+Cw_vbn  vbn  0 {wires["Cw_vbn"]}
+Cw_vbnc vbnc 0 {wires["Cw_vbnc"]}
 """
 
 
@@ -153,16 +159,6 @@ Cline out  0   {LINE_F:g}
 # ------------------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------------------
-def run_ngspice(folder, name, text):
-    path = Path(folder) / name
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / (name + ".log")).write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*Error", log, re.M):
-        raise BenchError(f"ngspice failed on {name}; see {name}.log")
-
-
 def read_sweeps(folder):
     """Per mode and level: Vd, tail current and output current, Vd increasing."""
     sweeps = {}
@@ -229,15 +225,15 @@ def model_settling(follower, direction):
 # ------------------------------------------------------------------------------
 def run(folder, header, netlist, root=None):
     folder = Path(folder)
-    root = Path.cwd() if root is None else Path(root)
+    root = ROOT if root is None else Path(root)
     results = folder / "results.txt"
     if results.exists():
         results.unlink()
-    run_ngspice(folder, "sweep.sp", sweep_deck(header, netlist))
-    run_ngspice(folder, "step.sp", cell_step_deck(header, netlist))
-    run_ngspice(folder, "ac.sp", ac_deck(header, netlist))
-    run_ngspice(folder, "tran.sp", tran_deck(header, netlist))
-    run_ngspice(folder, "noise.sp", model.noise_deck(root, header, netlist))
+    simulate(folder, "sweep.sp", sweep_deck(header, netlist))
+    simulate(folder, "step.sp", cell_step_deck(header, netlist))
+    simulate(folder, "ac.sp", ac_deck(header, netlist))
+    simulate(folder, "tran.sp", tran_deck(header, netlist))
+    simulate(folder, "noise.sp", model.noise_deck(root, header, netlist))
 
     sweeps = read_sweeps(folder)
     steps = {mode: measure.read_wrdata(folder / f"step_{mode}.dat") for mode in MODES}

@@ -70,16 +70,22 @@ def set_code(code):
     return "\n".join(f"alterparam b{4 - i} = {bit}" for i, bit in enumerate(trim.code_bits(code)))
 
 
+def simulate(folder, name, text):
+    """Write a deck into folder and run it there; any ngspice error fails."""
+    folder = Path(folder)
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / (name + ".log")).write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*Error", log, re.M):
+        raise BenchError(f"ngspice failed on {name}; see {name}.log")
+
+
 def run_ngspice(folder, name, text):
-    path = folder / name
-    path.write_text(text)
     results = folder / "results.txt"
     if results.exists():
         results.unlink()
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    (folder / (name + ".log")).write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
-        raise BenchError(f"ngspice failed on {name}; see {name}.log")
+    simulate(folder, name, text)
     return read_results(results)
 
 

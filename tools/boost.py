@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from korebias import measure, modelbench  # noqa: E402
+from korebias import measure, model, modelbench, trimbench  # noqa: E402
 
 LINE_RANGE = (0.8, 1.2)
 TABLE_VD = (-0.4, -0.3, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
@@ -136,8 +136,8 @@ def main():
         print(f"error: run through signoff sim ({error} not set)", file=sys.stderr)
         return 2
     try:
-        modelbench.run_ngspice(folder, "sweep.sp", modelbench.sweep_deck(header, netlist))
-        modelbench.run_ngspice(folder, "step.sp", modelbench.cell_step_deck(header, netlist))
+        trimbench.simulate(folder, "sweep.sp", modelbench.sweep_deck(header, netlist))
+        trimbench.simulate(folder, "step.sp", modelbench.cell_step_deck(header, netlist))
         curves = {}
         for (mode, level), (vd, tail, output) in modelbench.read_sweeps(folder).items():
             rest = float(np.interp(0.0, vd, tail))
@@ -153,7 +153,7 @@ def main():
             print(f"collapse_{label}_ns = {lag:.1f}")
         if corner == "tt":
             plot(ROOT / "doc" / "boost.png", corner, curves)
-    except (modelbench.BenchError, measure.MeasureError) as error:
+    except (trimbench.BenchError, model.ModelError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
