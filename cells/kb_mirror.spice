@@ -24,7 +24,7 @@ XC2   IOUT2        cascode_gate out2_drain   VDD sky130_fd_pr__pfet_01v8 w=40  l
 * cascode bias
 * ------------------------------------------------------------------------------
 
-XPB   cascode_gate cascode_gate VDD          VDD sky130_fd_pr__pfet_01v8 w=1   l=8   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror drains 0.27 V below VDD
+XPB   cascode_gate cascode_gate VDD          VDD sky130_fd_pr__pfet_01v8 w=1   l=12  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror drains about 0.3 V below VDD
 XRB   cascode_gate VSS          VSS              sky130_fd_pr__res_high_po_0p35 l=1260                                   $ 1.26 Mohm, 0.4 uA
 
 * ------------------------------------------------------------------------------

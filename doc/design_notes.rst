@@ -109,6 +109,18 @@ to 0.057, inside the limit. The unit keeps its width, because twice the area
 would only meet the gm/Id reading at the limit and slows the start-up
 (note 1.8).
 
+1.12 Output mirror margin at sf with low passives
+-------------------------------------------------
+At sf, 1.62 V, 0 C with low passives the output mirror's XP2 kept 45.5 mV of
+saturation margin at code 31 (``signoff sim`` of the steps bench at that
+crossing, schematic), below the 50 mV rule. The crossings had run sf with
+typical passives only, where it kept 52.4 mV. The low resistor of the cascode
+bias draws more current through the short cascode-gate diode, which sets the
+mirror drains only 0.27 V below VDD. The diode was lengthened from 8 to 12 um,
+which gives 73.6 mV at sf with low and 85.0 mV with high passives, the least
+margin now in the trim array (same bench, schematic). The crossings now run sf
+and fs at both passive ends.
+
 2. Line driver OTA
 ==================
 
