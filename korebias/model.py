@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 """Behavioural model of korebias, with parameters from block simulations."""
 
+import copy
 import math
 import os
 import re
@@ -236,8 +237,25 @@ class Follower:
 
     def step(self, source, t_end, v_start, max_step=0.2e-9):
         """Time, line and input pin for a source waveform, from rest at v_start."""
+        return self._respond(source, t_end, v_start, v_start, max_step)
+
+    def wake(self, v_rest, c_consumer, t_end, max_step=0.2e-9):
+        """Time, line and input pin after a discharged consumer is shared onto the line at rest.
+
+        The sharing through the switch is taken as instant, so the line starts
+        at C_line / (C_line + C_consumer) of its rest level and the follower
+        then drives both capacitors. The boost starts from its rest value.
+        """
+        if not c_consumer > 0:
+            raise ModelError(f"consumer capacitance {c_consumer:g} F is not positive")
+        loaded = copy.copy(self)
+        loaded.c_line = self.c_line + c_consumer
+        shared = v_rest * self.c_line / loaded.c_line
+        return loaded._respond(lambda t: v_rest, t_end, shared, v_rest, max_step)
+
+    def _respond(self, source, t_end, v_line, v_in, max_step):
         i_start = self.static_boost(0.0)
-        solution = solve_ivp(self.derivatives, (0.0, t_end), [v_start, v_start, i_start], args=(source,),
+        solution = solve_ivp(self.derivatives, (0.0, t_end), [v_line, v_in, i_start], args=(source,),
                              method="RK45", max_step=max_step, rtol=1e-7, atol=[1e-9, 1e-9, 1e-12])
         if not solution.success:
             raise ModelError(f"step integration failed: {solution.message}")

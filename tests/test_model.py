@@ -137,6 +137,21 @@ def test_flat_boost_adds_to_the_tail(start, final):
     assert settle_ns(follower, start, final) == pytest.approx(expected, rel=0.01)
 
 
+@pytest.mark.parametrize("level", [0.8, 1.0, 1.2])
+def test_wake_by_hand(level):
+    # a third of the level shared away, then the tanh recovery on 3 pF to 1% of the level
+    follower = model.Follower(LINE_F, 0.07, 4e-6)
+    time, line, _ = follower.wake(level, 1e-12, 2e-6)
+    assert line[0] == pytest.approx(level * 2 / 3)
+    expected = model.tanh_settling(3e-12, 0.07, 4e-6, level / 3, 0.01 * level)
+    assert measure.settling_time(time, line, 0.0, time[-1], line[0], level, 0.03) == pytest.approx(expected, rel=0.01)
+
+
+def test_wake_needs_a_consumer():
+    with pytest.raises(model.ModelError):
+        model.Follower(LINE_F, 0.07, 4e-6).wake(1.0, 0.0, 1e-6)
+
+
 def test_line_ends_at_the_source():
     follower = model.Follower(LINE_F, 0.07, 4e-6, r_src=10e3, c_in=0.2e-12,
                               boost_vd=[-0.5, 0, 0.5], boost=[20e-6, 0, 20e-6], tau=20e-9, kick=4e-9)
