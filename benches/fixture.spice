@@ -5,8 +5,11 @@
 
 xt vdd vddl 0 vssl t4 t3 t2 t1 t0 mode vin sense vline iout1 iout2 kb_top
 
-* VSSL return through an ammeter
-Vssl vssl 0 0
+* VSSL return through an ammeter, vssl from ground
+* The default lives here so that every deck including the fixture has it. A
+* run's own parameter lines come after the deck and override it.
+.param vssl=0
+Vssl vssl 0 {vssl}
 
 * static pins through 1 kohm, following the supply
 Bt4   t4s   0 v = {b4}   * v(vdd)

@@ -15,18 +15,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vsrc) v(vline) i(vssl)
+save v(vsrc) v(vin) v(vline) i(vssl) i(vddl) i(vm1)
 
 * fast mode
 tran 0.2n 5u 0 0.5n
-wrdata settle_fast.dat v(vsrc) v(vline) i(vssl)
+wrdata settle_fast.dat v(vsrc) v(vin) v(vline) i(vssl) i(vddl) i(vm1)
 show all : vds vdsat id > show_fast.txt
 
 * low-power mode
 alterparam fast=0
 reset
 tran 0.2n 5u 0 0.5n
-wrdata settle_lp.dat v(vsrc) v(vline) i(vssl)
+wrdata settle_lp.dat v(vsrc) v(vin) v(vline) i(vssl) i(vddl) i(vm1)
 show all : vds vdsat id > show_lp.txt
 .endc
 .end

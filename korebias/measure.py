@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py  settling, overshoot, start-up and saturation figures
+# measure.py  settling, disturbance, start-up and saturation figures
 # ------------------------------------------------------------------------------
 """Figures of the korebias benches, read from ngspice output files.
 
@@ -16,7 +16,10 @@ from pathlib import Path
 import numpy as np
 
 STEP_BAND = 0.01            # settling band, share of the step
+REST_BAND = 0.01            # recovery band of a disturbance, share of the rest level
 START_BAND = 0.02           # start-up band, share of the reference current
+REST_SPAN_S = 200e-9        # rest levels are means over this span
+CHARGE_SPAN_S = 1e-6        # step charge, from the edge over this span
 SUPPLY_GOOD_V = 1.62        # start-up is timed from this supply level
 REFERENCE_RANGE_UA = (2.5, 7.5)
 OFF_CURRENT_A = 1e-9        # devices below this are off by design at rest
@@ -131,6 +134,18 @@ def step_edges(time, source, threshold=1e-3):
     return edges
 
 
+def window_integral(time, value, t_start, t_end):
+    """Integral of value over time from t_start to t_end, the ends interpolated."""
+    inside = _window(time, t_start, t_end)
+    t = np.concatenate([[t_start], time[inside], [t_end]])
+    y = np.concatenate([[np.interp(t_start, time, value)], value[inside], [np.interp(t_end, time, value)]])
+    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2))
+
+
+def window_mean(time, value, t_start, t_end):
+    return window_integral(time, value, t_start, t_end) / (t_end - t_start)
+
+
 def worst(values):
     """Largest of the figures; refuses an empty list or a non-finite entry."""
     values = list(values)
@@ -188,6 +203,142 @@ def mode_ratio(fast_peak, lp_peak):
         if not (math.isfinite(peak) and peak > 0):
             raise MeasureError(f"{name} peak current {peak:g} A does not flow out of VSSL")
     return fast_peak / lp_peak
+
+
+def vin_kick(columns, source="v(vsrc)", pin="v(vin)", band_share=STEP_BAND):
+    """Largest distance (V) of the VIN pin from its source, each step counted once the pin has met it.
+
+    The pin lags each 1 ns edge through the 10 kohm source by its own RC, which
+    is no kick, so after each edge the count starts where the pin first comes
+    within band_share of the step of its source. A record at a held source
+    counts whole. A pin that never meets its source before the next edge raises.
+    """
+    time = column(columns, "time")
+    vsrc = column(columns, source)
+    distance = np.abs(column(columns, pin) - vsrc)
+    counted = np.ones(len(time), dtype=bool)
+    edges = step_edges(time, vsrc)
+    bounds = [t for t, _ in edges[1:]] + [time[-1]]
+    for (t_edge, start), t_end in zip(edges, bounds):
+        final = np.interp(t_end, time, vsrc)
+        band = abs(final - start) * band_share
+        span = (time >= t_edge) & (time <= t_end)
+        source_done = span & (np.abs(vsrc - final) < 1e-3)
+        met = np.nonzero(source_done & (distance <= band))[0]
+        if len(met) == 0:
+            raise MeasureError(f"VIN pin never within {band * 1e3:.1f} mV of its source after the edge at {t_edge:g} s")
+        counted[span & (time < time[met[0]])] = False
+    return float(distance[counted].max())
+
+
+def step_charge(columns, source="v(vsrc)", current="i(vddl)"):
+    """Extra VDDL charge (C) of each step, over CHARGE_SPAN_S from its edge.
+
+    The baseline is the rest current at the step's final level, the mean over
+    the REST_SPAN_S before the next edge or the record's end. ngspice gives a
+    supplying source a negative current, so the supply current is -i(vddl).
+    """
+    time = column(columns, "time")
+    supply = -column(columns, current)
+    charges = {}
+    for direction, (t_step, t_end, _, _) in settle_steps(columns, source).items():
+        if t_step + CHARGE_SPAN_S > t_end - REST_SPAN_S:
+            raise MeasureError(f"{direction} step: charge window runs into its rest window")
+        rest = window_mean(time, supply, t_end - REST_SPAN_S, t_end)
+        charges[direction] = window_integral(time, supply - rest, t_step, t_step + CHARGE_SPAN_S)
+    return charges
+
+
+def charge_ratio(fast_charge, lp_charge):
+    """Low-power over fast step charge; refuses a fast charge that is not drawn from VDDL."""
+    if not (math.isfinite(fast_charge) and fast_charge > 0 and math.isfinite(lp_charge)):
+        raise MeasureError(f"step charges {fast_charge:g} C fast and {lp_charge:g} C low-power give no ratio")
+    return lp_charge / fast_charge
+
+
+def iout_kick_pct(columns, source="v(vsrc)", current="i(vm1)"):
+    """Largest excursion of the output current after the first edge, as a share of its rest before it."""
+    time = column(columns, "time")
+    value = column(columns, current)
+    edges = step_edges(time, column(columns, source))
+    if not edges:
+        raise MeasureError("no step in the record")
+    t_first = edges[0][0]
+    rest = window_mean(time, value, t_first - REST_SPAN_S, t_first)
+    if not rest > 0:
+        raise MeasureError(f"output current at rest {rest:g} A does not flow into the load")
+    after = time >= t_first
+    return float(np.max(np.abs(value[after] - rest))) / rest * 100.0
+
+
+# ------------------------------------------------------------------------------
+# disturb bench
+# ------------------------------------------------------------------------------
+EVENTS = ("wake", "kick_down", "kick_up")
+MODES = ("fast", "lp")
+
+
+def recovery(time, value, t_event, band_share=REST_BAND):
+    """Recovery time (s) and signed peak deviation (V) of a line disturbed at t_event.
+
+    The rest level is the line's mean over REST_SPAN_S before the event, and the
+    recovery ends where the line enters the band of band_share of that level for
+    the last time. A line that is not at rest before the event, or is still
+    outside the band at the record's end or in its last tenth, raises.
+    """
+    rest = window_mean(time, value, t_event - REST_SPAN_S, t_event)
+    band = abs(rest) * band_share
+    before = (time >= t_event - REST_SPAN_S) & (time < t_event)
+    if np.any(np.abs(value[before] - rest) > band):
+        raise MeasureError(f"line not at rest before the event at {t_event:g} s")
+
+    after = time >= t_event
+    t = time[after]
+    deviation = value[after] - rest
+    peak = float(deviation[np.argmax(np.abs(deviation))])
+    outside = np.abs(deviation) > band
+    if not outside.any():
+        return 0.0, peak
+    last = np.nonzero(outside)[0][-1]
+    if last + 1 >= len(t):
+        raise MeasureError(f"line still outside {band * 1e3:.2f} mV of its rest level at the record's end")
+
+    # enter the band between the last sample outside and the next
+    error_a = abs(deviation[last]) - band
+    error_b = abs(deviation[last + 1]) - band
+    share = error_a / (error_a - error_b) if error_a != error_b else 1.0
+    t_enter = t[last] + share * (t[last + 1] - t[last])
+    if t_enter > t_event + 0.9 * (t[-1] - t_event):
+        late = (t_enter - t_event) * 1e9
+        raise MeasureError(f"line back in its band only in the record's last tenth, {late:.1f} ns after the event")
+    return t_enter - t_event, peak
+
+
+def event_time(columns, marker="v(event)"):
+    time = column(columns, "time")
+    edges = step_edges(time, column(columns, marker))
+    if len(edges) != 1:
+        raise MeasureError(f"expected one event, found {len(edges)}")
+    return edges[0][0]
+
+
+def disturb_figures(folder):
+    """Recovery (ns) and peak deviation (mV) of each event and mode, and the VIN pin's kick (mV)."""
+    times = {}
+    peaks = {}
+    kicks = []
+    for mode in MODES:
+        for event in EVENTS:
+            path = Path(folder) / f"disturb_{mode}_{event}.dat"
+            columns = read_wrdata(path)
+            try:
+                t, peak = recovery(column(columns, "time"), column(columns, "v(vline)"), event_time(columns))
+            except MeasureError as error:
+                raise MeasureError(f"{path.name}: {error}") from None
+            times[f"{event}_{mode}_ns"] = t * 1e9
+            peaks[f"{event}_{mode}_peak_mv"] = abs(peak) * 1e3
+            kicks.append(vin_kick(columns) * 1e3)
+    return {**times, **peaks, "vin_kick_mv": worst(kicks)}
 
 
 # ------------------------------------------------------------------------------
@@ -364,14 +515,16 @@ def print_margin(folder):
 # command line
 # ------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("settle", "startup", "margin"):
-        print("usage: python3 -m korebias.measure settle|startup|margin (reads $SIGNOFF_DIR or .)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("settle", "disturb", "startup", "margin"):
+        print("usage: python3 -m korebias.measure settle|disturb|startup|margin (reads $SIGNOFF_DIR or .)", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "settle":
             peaks = {}
-            for mode in ("fast", "lp"):
+            charges = {}
+            kicks = []
+            for mode in MODES:
                 columns = read_wrdata(folder / f"settle_{mode}.dat")
                 figures = settle_figures(columns)
                 print(f"{mode}_rise_ns = {figures['rise']:.2f}")
@@ -379,11 +532,25 @@ def main(argv):
                 print(f"{mode}_overshoot_pct = {figures['overshoot']:.3f}")
                 if mode == "fast":
                     print(f"fast_settle_ns = {worst([figures['rise'], figures['fall']]):.2f}")
+                    print(f"iout_kick_pct = {iout_kick_pct(columns):.3f}")
                 peaks[mode] = fall_peak(columns)
+                by_direction = step_charge(columns)
+                for direction, charge in by_direction.items():
+                    print(f"{mode}_{direction}_charge_pc = {charge * 1e12:.3f}")
+                charges[mode] = worst(by_direction.values())
+                kicks.append(vin_kick(columns))
             ratio = mode_ratio(peaks["fast"], peaks["lp"])
             print(f"fast_fall_peak_ua = {peaks['fast'] * 1e6:.3f}")
             print(f"lp_fall_peak_ua = {peaks['lp'] * 1e6:.3f}")
             print(f"mode_peak_ratio = {ratio:.3f}")
+            print(f"fast_charge_pc = {charges['fast'] * 1e12:.3f}")
+            print(f"lp_charge_pc = {charges['lp'] * 1e12:.3f}")
+            print(f"mode_charge_ratio = {charge_ratio(charges['fast'], charges['lp']):.3f}")
+            print(f"vin_kick_mv = {worst(kicks) * 1e3:.2f}")
+        elif argv[1] == "disturb":
+            figures = disturb_figures(folder)
+            for name, value in figures.items():
+                print(f"{name} = {value:.2f}")
         elif argv[1] == "startup":
             t_start, notes = startup_figures(folder)
             for note in notes:

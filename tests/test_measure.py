@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# test_measure.py  settling, overshoot, start-up and margin figures
+# test_measure.py  settling, disturbance, charge, start-up and margin figures
 # ------------------------------------------------------------------------------
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,6 +14,9 @@ from korebias.measure import MeasureError
 TAU = 36e-9
 LN100 = math.log(100.0)
 REST_TAIL = 4e-6
+REST_VDDL = {0.8: 20e-6, 1.2: 21e-6}
+IOUT = 5e-6
+CHARGE_TAU = 50e-9
 
 
 # ------------------------------------------------------------------------------
@@ -38,7 +42,23 @@ def boost_pulse(time, t_step, peak, tau=20e-9):
     return np.where(time >= t_step, peak * np.exp(-np.clip(time - t_step, 0.0, None) / tau), 0.0)
 
 
-def record(tau_rise, tau_fall, t_rise=1e-6, t_fall=3e-6, t_end=5e-6, rise_peak=30e-6, fall_peak=40e-6):
+def charge_pulse(time, t_step, charge, tau=CHARGE_TAU, edge=1e-9):
+    """Current that rises over the edge, then decays, carrying charge in all."""
+    after = np.clip(time - t_step, 0.0, None)
+    shape = np.clip(after / edge, 0.0, 1.0) * np.exp(-np.clip(after - edge, 0.0, None) / tau)
+    return charge / (edge / 2 + tau) * shape
+
+
+def ramp_rc(time, t_step, start, final, tau, edge=1e-9):
+    """A 1 ns source edge seen through a first-order lag."""
+    def ramp(x):
+        x = np.clip(x, 0.0, None)
+        return x - tau * (1 - np.exp(-x / tau))
+    return start + (final - start) / edge * (ramp(time - t_step) - ramp(time - t_step - edge))
+
+
+def record(tau_rise, tau_fall, t_rise=1e-6, t_fall=3e-6, t_end=5e-6, rise_peak=30e-6, fall_peak=40e-6,
+           rise_charge=11e-12, fall_charge=10e-12):
     time = np.unique(np.concatenate([np.linspace(0, t_end, 50001),
                                      [t_rise, t_rise + 1e-9, t_fall, t_fall + 1e-9]]))
     vsrc = source_step(time, t_rise, 0.8, 1.2) + source_step(time, t_fall, 0.0, -0.4)
@@ -46,7 +66,12 @@ def record(tau_rise, tau_fall, t_rise=1e-6, t_fall=3e-6, t_end=5e-6, rise_peak=3
                      rc_step(time, t_rise, 0.8, 1.2, tau_rise),
                      rc_step(time, t_fall, 1.2, 0.8, tau_fall))
     ivssl = REST_TAIL + boost_pulse(time, t_rise, rise_peak) + boost_pulse(time, t_fall, fall_peak)
-    return {"time": time, "v(vsrc)": vsrc, "v(vline)": vline, "i(vssl)": ivssl}
+
+    # the supply rests 1 uA higher at 1.2 V than at 0.8 V, and ngspice gives it a negative sign
+    rest = np.where((time > t_rise) & (time <= t_fall), REST_VDDL[1.2], REST_VDDL[0.8])
+    supply = rest + charge_pulse(time, t_rise, rise_charge) + charge_pulse(time, t_fall, fall_charge)
+    return {"time": time, "v(vsrc)": vsrc, "v(vin)": vsrc.copy(), "v(vline)": vline, "i(vssl)": ivssl,
+            "i(vddl)": -supply, "i(vm1)": np.full_like(time, IOUT)}
 
 
 def write_wrdata(path, columns):
@@ -220,6 +245,234 @@ def test_settle_command_fails_without_the_current(tmp_path, monkeypatch):
 def test_settle_command_fails_without_records(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure", "settle"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# step charge, VIN kick and output current kick
+# ------------------------------------------------------------------------------
+def settle_printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("rise_charge, fall_charge", [(11e-12, 4e-12), (4e-12, 11e-12)])
+def test_step_charge_is_taken_above_the_final_rest(rise_charge, fall_charge):
+    # the rest before the rising step is 1 uA lower, which over 1 us would add 1 pC
+    charges = measure.step_charge(record(TAU, TAU, rise_charge=rise_charge, fall_charge=fall_charge))
+    assert charges["rise"] == pytest.approx(rise_charge, rel=1e-3)
+    assert charges["fall"] == pytest.approx(fall_charge, rel=1e-3)
+
+
+def test_step_charge_counts_the_supply_as_drawn():
+    columns = record(TAU, TAU, rise_charge=6e-12, fall_charge=6e-12)
+    columns["i(vddl)"] = -columns["i(vddl)"]
+    charges = measure.step_charge(columns)
+    assert charges["rise"] == pytest.approx(-6e-12, rel=1e-3)
+
+
+def test_step_charge_needs_its_rest_window():
+    columns = record(TAU, TAU, t_fall=1.9e-6, t_end=3e-6)
+    with pytest.raises(MeasureError):
+        measure.step_charge(columns)
+
+
+def test_charge_ratio_is_low_power_over_fast():
+    assert measure.charge_ratio(10e-12, 6e-12) == pytest.approx(0.6)
+    for fast, lp in [(0.0, 6e-12), (-10e-12, 6e-12), (math.nan, 6e-12), (10e-12, math.nan)]:
+        with pytest.raises(MeasureError):
+            measure.charge_ratio(fast, lp)
+
+
+def pin_record(kick, tau_pin=1e-9, t_kick=20e-9):
+    """A settle record whose pin lags each edge through its RC, then is pulled down by kick volts."""
+    columns = record(TAU, TAU)
+    time = columns["time"]
+
+    def bump(t_step):
+        return kick * np.exp(-((time - t_step - t_kick) / 3e-9) ** 2)
+
+    columns["v(vin)"] = np.where(time < 3e-6,
+                                 ramp_rc(time, 1e-6, 0.8, 1.2, tau_pin) - bump(1e-6),
+                                 ramp_rc(time, 3e-6, 1.2, 0.8, tau_pin) - bump(3e-6))
+    return columns
+
+
+@pytest.mark.parametrize("kick", [0.09, -0.11])
+def test_vin_kick_after_the_pin_meets_its_source(kick):
+    assert measure.vin_kick(pin_record(kick)) == pytest.approx(abs(kick), rel=1e-3)
+
+
+def test_vin_kick_leaves_out_the_pins_own_lag():
+    columns = pin_record(0.0)
+    lag = np.max(np.abs(columns["v(vin)"] - columns["v(vsrc)"]))
+    assert lag == pytest.approx(0.4 * (1 - math.exp(-1)), rel=1e-3)
+    assert measure.vin_kick(columns) <= 0.01 * 0.4
+
+
+def test_vin_kick_of_a_pin_that_never_meets_its_source():
+    columns = record(TAU, TAU)
+    columns["v(vin)"] = np.full_like(columns["time"], 0.8)
+    with pytest.raises(MeasureError):
+        measure.vin_kick(columns)
+
+
+def test_iout_kick_is_a_share_of_the_rest_current():
+    columns = record(TAU, TAU)
+    time = columns["time"]
+    columns["i(vm1)"] = (IOUT + 0.024e-6 * np.exp(-((time - 1.2e-6) / 10e-9) ** 2)
+                         - 0.0175e-6 * np.exp(-((time - 3.2e-6) / 10e-9) ** 2))
+    assert measure.iout_kick_pct(columns) == pytest.approx(0.48, rel=1e-6)
+
+
+def test_iout_kick_refuses_a_current_out_of_the_load():
+    columns = record(TAU, TAU)
+    columns["i(vm1)"] = -columns["i(vm1)"]
+    with pytest.raises(MeasureError):
+        measure.iout_kick_pct(columns)
+
+
+@pytest.mark.parametrize("fast_rise, fast_fall", [(12e-12, 9e-12), (9e-12, 12e-12)])
+def test_settle_command_prints_the_larger_charge_and_the_ratio(cases, tmp_path, monkeypatch, capsys,
+                                                               fast_rise, fast_fall):
+    write_wrdata(tmp_path / "settle_fast.dat", record(TAU, TAU, rise_charge=fast_rise, fall_charge=fast_fall))
+    write_wrdata(tmp_path / "settle_lp.dat", record(TAU, TAU, rise_charge=3e-12, fall_charge=6e-12))
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_fast.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "settle"]) == 0
+    printed = settle_printed(capsys)
+    assert float(printed["fast_rise_charge_pc"]) == pytest.approx(fast_rise * 1e12, abs=2e-3)
+    assert float(printed["fast_fall_charge_pc"]) == pytest.approx(fast_fall * 1e12, abs=2e-3)
+    assert float(printed["fast_charge_pc"]) == pytest.approx(12.0, abs=2e-3)
+    assert float(printed["lp_charge_pc"]) == pytest.approx(6.0, abs=2e-3)
+    assert float(printed["mode_charge_ratio"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(printed["vin_kick_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(printed["iout_kick_pct"]) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["i(vddl)", "v(vin)", "i(vm1)"])
+def test_settle_command_fails_without_a_new_column(cases, tmp_path, monkeypatch, name):
+    columns = record(TAU, TAU)
+    del columns[name]
+    for mode in ("fast", "lp"):
+        write_wrdata(tmp_path / f"settle_{mode}.dat", columns)
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_fast.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "settle"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# disturbances of the line
+# ------------------------------------------------------------------------------
+T_EVENT = 1e-6
+EDGE = 1e-9
+
+
+def disturbance(rest, peak, tau, offset=0.0, t_end=4e-6, vin_kick=0.0):
+    """A line at rest, moved by peak over 1 ns at the event, then back with time constant tau.
+
+    offset is where the line ends up for good, and vin_kick moves the VIN pin
+    away from its held source at the same time.
+    """
+    time = np.unique(np.concatenate([np.linspace(0, t_end, 40001), [T_EVENT, T_EVENT + EDGE]]))
+    after = np.clip(time - T_EVENT, 0.0, None)
+    shape = np.clip(after / EDGE, 0.0, 1.0) * np.exp(-np.clip(after - EDGE, 0.0, None) / tau)
+    vline = rest + peak * shape + offset * np.clip(after / EDGE, 0.0, 1.0)
+    vsrc = np.full_like(time, rest)
+    return {"time": time, "v(vsrc)": vsrc, "v(vin)": vsrc + vin_kick * shape, "v(vline)": vline,
+            "v(event)": source_step(time, T_EVENT, 0.0, 1.0)}
+
+
+@pytest.mark.parametrize("rest, peak", [(1.0, -0.315), (1.0, 0.17), (0.8, -0.2), (1.2, 0.2)])
+def test_exponential_recovery_of_either_sign(rest, peak):
+    columns = disturbance(rest, peak, 40e-9)
+    t, deviation = measure.recovery(columns["time"], columns["v(vline)"], measure.event_time(columns))
+    assert t == pytest.approx(EDGE + 40e-9 * math.log(abs(peak) / (0.01 * rest)), rel=1e-3)
+    assert deviation == pytest.approx(peak, rel=1e-9)
+
+
+def test_a_disturbance_inside_the_band_recovers_at_once():
+    columns = disturbance(1.0, 0.005, 40e-9)
+    assert measure.recovery(columns["time"], columns["v(vline)"], T_EVENT)[0] == 0.0
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_a_line_that_never_returns_fails(offset):
+    columns = disturbance(1.0, -0.3, 40e-9, offset=offset)
+    with pytest.raises(MeasureError):
+        measure.recovery(columns["time"], columns["v(vline)"], T_EVENT)
+
+
+def test_a_line_that_returns_only_at_the_end_fails():
+    # back within 1% only 2.8 us after the event, in the record's last tenth
+    tau = 2.8e-6 / math.log(30)
+    columns = disturbance(1.0, -0.3, tau)
+    with pytest.raises(MeasureError):
+        measure.recovery(columns["time"], columns["v(vline)"], T_EVENT)
+
+
+def test_a_line_not_at_rest_before_the_event_fails():
+    columns = disturbance(1.0, -0.3, 40e-9)
+    time = columns["time"]
+    columns["v(vline)"] = columns["v(vline)"] + 0.05 * np.clip((time - 0.9e-6) / 0.1e-6, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.recovery(time, columns["v(vline)"], T_EVENT)
+
+
+def test_event_time_needs_one_event():
+    columns = disturbance(1.0, -0.3, 40e-9)
+    assert measure.event_time(columns) == pytest.approx(T_EVENT)
+    columns["v(event)"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasureError):
+        measure.event_time(columns)
+
+
+def write_disturb(folder, taus, kicks=None):
+    """The six records of the disturb bench, each with its recovery time constant."""
+    peaks = {"wake": -0.315, "kick_down": -0.17, "kick_up": 0.17}
+    for mode in measure.MODES:
+        for event in measure.EVENTS:
+            kick = (kicks or {}).get((mode, event), 0.0)
+            write_wrdata(Path(folder) / f"disturb_{mode}_{event}.dat",
+                         disturbance(1.0, peaks[event], taus[(mode, event)], vin_kick=kick))
+    return peaks
+
+
+def disturb_taus(slow=None):
+    taus = {(mode, event): 30e-9 for mode in measure.MODES for event in measure.EVENTS}
+    if slow:
+        taus[slow] = 60e-9
+    return taus
+
+
+@pytest.mark.parametrize("slow", [("fast", "wake"), ("lp", "kick_up")])
+def test_disturb_command_prints_each_recovery(cases, tmp_path, monkeypatch, capsys, slow):
+    taus = disturb_taus(slow)
+    peaks = write_disturb(tmp_path, taus, kicks={("lp", "kick_down"): -0.04, ("fast", "wake"): 0.03})
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_fast_wake.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "disturb"]) == 0
+    printed = settle_printed(capsys)
+    for (mode, event), tau in taus.items():
+        expected = (EDGE + tau * math.log(abs(peaks[event]) / 0.01)) * 1e9
+        assert float(printed[f"{event}_{mode}_ns"]) == pytest.approx(expected, abs=0.02)
+        assert float(printed[f"{event}_{mode}_peak_mv"]) == pytest.approx(abs(peaks[event]) * 1e3, abs=0.01)
+    assert float(printed["vin_kick_mv"]) == pytest.approx(40.0, abs=0.01)
+    assert "sat_margin_mv" in printed
+
+
+def test_disturb_command_fails_on_a_line_that_never_returns(cases, tmp_path, monkeypatch):
+    write_disturb(tmp_path, disturb_taus())
+    write_wrdata(tmp_path / "disturb_lp_wake.dat", disturbance(1.0, -0.315, 30e-9, offset=-0.015))
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_fast_wake.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "disturb"]) == 1
+
+
+def test_disturb_command_fails_on_a_missing_record(cases, tmp_path, monkeypatch):
+    write_disturb(tmp_path, disturb_taus())
+    (tmp_path / "disturb_fast_kick_up.dat").unlink()
+    shutil.copy(cases / "show_two_blocks.txt", tmp_path / "show_fast_wake.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "disturb"]) == 1
 
 
 # ------------------------------------------------------------------------------
