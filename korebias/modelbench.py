@@ -28,6 +28,11 @@ MODES = {"fast": 1, "lp": 0}
 DIRECTIONS = {"rise": (0.8, 1.2), "fall": (1.2, 0.8)}
 SOURCE_OHM = 10e3
 LINE_F = 2e-12
+WAKE_LEVEL = 1.0
+WAKE_F = 1e-12
+WAKE_OHM = 100
+WAKE_S = 1e-6
+WAKE_WINDOW = 3e-6
 AC_HZ = 100e3
 STEP_WINDOW = 2e-6
 LAG_WINDOW = 400e-9
@@ -127,7 +132,7 @@ def ac_deck(header, netlist):
     """
     runs = []
     omega = 2 * math.pi * AC_HZ
-    for level in sorted({level for pair in DIRECTIONS.values() for level in pair}):
+    for level in sorted({level for pair in DIRECTIONS.values() for level in pair} | {WAKE_LEVEL}):
         tag = f"{level * 10:.0f}"
         runs += [f"alterparam level = {level}", "reset"]
         for pin, source in (("out", "vout"), ("inn", "vinn"), ("in", "vinp")):
@@ -156,6 +161,25 @@ Cline out  0   {LINE_F:g}
 {control(runs)}"""
 
 
+def wake_deck(header, netlist):
+    """A discharged consumer switched onto the line at rest, as the disturb bench does."""
+    runs = both_modes(f"tran 0.2n {WAKE_S + WAKE_WINDOW:g} 0 0.5n", "wake", "v(inp) v(out)")
+    return f"""* transistor wake
+{fixture(header, netlist)}
+Vsrc  vsrc 0    {WAKE_LEVEL:g}
+Rsrc  vsrc inp  {SOURCE_OHM:g}
+Vsn   out  inn  0
+Cline out  0    {LINE_F:g}
+Vwake wctl 0    PWL(0 0 {WAKE_S:g} 0 {WAKE_S + 1e-9:g} 1)
+Sline out  wsw  wctl 0    line_switch
+Rwake wsw  cons {WAKE_OHM:g}
+Shold cons 0    0    wctl hold_switch
+Ccons cons 0    {WAKE_F:g}
+.model line_switch sw vt=0.6  vh=0 ron=0.01 roff=1e12
+.model hold_switch sw vt=-0.4 vh=0 ron=0.01 roff=1e12
+{control(runs)}"""
+
+
 # ------------------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------------------
@@ -179,13 +203,17 @@ def read_sweeps(folder):
 # ------------------------------------------------------------------------------
 # model parameters
 # ------------------------------------------------------------------------------
-def follower(sweeps, steps, capacitance, mode, direction):
+def follower(sweeps, steps, capacitance, mode, direction, level=None):
     """The model at one mode and direction, its parameters from the block runs.
 
     The boost is taken as it reaches the line, from the output current, because
     the folding branch passes only part of a large tail boost to the output.
+    A level other than the step's final one takes the sweep and capacitances
+    there, with the lag and kick of the step in the same direction.
     """
     start, final = DIRECTIONS[direction]
+    if level is not None:
+        final = level
     vd, tail, output = sweeps[mode, final]
     i_tail = float(np.interp(0.0, vd, tail))
     if not i_tail > 0:
@@ -220,6 +248,19 @@ def model_settling(follower, direction):
     return measure.settling_time(time, line, t_step, time[-1], start, final) * 1e9, time, line, v_in
 
 
+def model_wake(follower):
+    time, line, _ = follower.wake(WAKE_LEVEL, WAKE_F, WAKE_WINDOW)
+    rest = np.full(2, WAKE_LEVEL)
+    time = np.concatenate([[-2 * measure.REST_SPAN_S, -1e-12], time])
+    line = np.concatenate([rest, line])
+    return measure.recovery(time, line, 0.0)[0] * 1e9
+
+
+def transistor_wake(columns):
+    time = measure.column(columns, "time")
+    return measure.recovery(time, measure.column(columns, "v(out)"), WAKE_S)[0] * 1e9
+
+
 # ------------------------------------------------------------------------------
 # flow
 # ------------------------------------------------------------------------------
@@ -233,6 +274,7 @@ def run(folder, header, netlist, root=None):
     simulate(folder, "step.sp", cell_step_deck(header, netlist))
     simulate(folder, "ac.sp", ac_deck(header, netlist))
     simulate(folder, "tran.sp", tran_deck(header, netlist))
+    simulate(folder, "wake.sp", wake_deck(header, netlist))
     simulate(folder, "noise.sp", model.noise_deck(root, header, netlist))
 
     sweeps = read_sweeps(folder)
@@ -267,6 +309,15 @@ def run(folder, header, netlist, root=None):
         print(f"{prefix}settle_err_pct = {max(errors):.2f}")
         print(f"{prefix}t_model_ns = {max(figures[mode, d][0] for d in DIRECTIONS):.2f}")
         print(f"{prefix}t_tran_ns = {max(figures[mode, d][1] for d in DIRECTIONS):.2f}")
+
+    # wake at rest, recovered upwards with the rising step's lag
+    for mode in MODES:
+        built = follower(sweeps, steps, capacitance, mode, "rise", level=WAKE_LEVEL)
+        t_model = model_wake(built)
+        t_tran = transistor_wake(measure.read_wrdata(folder / f"wake_{mode}.dat"))
+        print(f"{mode}_wake_model_ns = {t_model:.2f}")
+        print(f"{mode}_wake_tran_ns = {t_tran:.2f}")
+        print(f"{mode}_wake_err_pct = {(t_model / t_tran - 1) * 100:.2f}")
 
     # line noise spectrum
     frequency, vectors = model.read_noise_sweep(folder / model.NOISE_SWEEP_FILE)
