@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_datasheet.py  datasheet table generator
 # ------------------------------------------------------------------------------
+import json
+import shutil
 import sys
 
 import pytest
@@ -35,6 +37,21 @@ def build(tmp_path, run="macro", core="core"):
     macro = datasheet.Run(CASES / run / "spec" / "values.csv", CASES / "macro.toml")
     drawn = datasheet.Run(CASES / core / "spec" / "values.csv", CASES / "core.toml")
     return datasheet.document(macro, drawn)
+
+
+def macro_run(folder=CASES / "macro"):
+    return datasheet.Run(folder / "spec" / "values.csv", CASES / "macro.toml")
+
+
+def copied(tmp_path):
+    folder = tmp_path / "macro"
+    shutil.copytree(CASES / "macro", folder)
+    return folder
+
+
+def model_rows(run):
+    """The model section alone, as the model cases hold no results of the line driver on the die."""
+    return rows_of("\n".join(datasheet.model_tables(macro_run(CASES / run))))
 
 
 # ------------------------------------------------------------------------------
@@ -106,6 +123,140 @@ def test_sources_follow_the_configuration(tmp_path):
     assert "every bench simulates kb_core extracted from the layout (capacitance only) and kb_ref as schematic" in text
 
 
+def test_mismatch_rows_not_passed_give_their_verdict(tmp_path):
+    rows = rows_of(build(tmp_path))
+    assert "Fast wake recovery|ns|max 250|slow|3|402.2 (open)|slow, sample 3" in rows
+    assert "Rest tail over 0.8 times IOUT1|max 1.2|tt and slow|3|1.25 (open)|tt, sample 3" in rows
+    assert "Peak VSSL current, fast over low-power fall|min 3|tt|3|2.97 (open)|tt, sample 3" in rows
+
+
+def test_every_row_of_the_configurations_has_a_place():
+    for name in ("korebias", "kb_core"):
+        config = datasheet.read_config(ROOT / "signoff" / f"{name}.toml")
+        assert config["rows"] and set(config["rows"]) <= set(datasheet.ROWS)
+
+
+# ------------------------------------------------------------------------------
+# line driver on the die
+# ------------------------------------------------------------------------------
+def test_rest_levels_give_the_worst_per_corner_and_name_it(tmp_path):
+    rows = rows_of(build(tmp_path))
+    assert "Fast wake recovery, 1 pF at 0 V|ns|max 250|267.1|389.0|slow, VIN at 1.0 V|open" in rows
+    assert "Fast recovery, 0.4 pC drawn|ns|max 250|167.5|203.6|slow, VIN at 0.8 V|pass" in rows
+    assert "VIN pin excursion, wake and kicks|mV|max 50|38.74|35.85|tt, VIN at 1.2 V|pass" in rows
+
+
+def test_vssl_offsets_give_the_worst_and_name_it(tmp_path):
+    rows = rows_of(build(tmp_path))
+    # furthest from the middle of a two-sided limit, below VSS here
+    assert "Tail current, VSSL 20 mV off VSS|uA|3.8 to 4.2|7.22|not run|tt, VSSL at -0.02 V|open" in rows
+    assert "Fast settling, VSSL 20 mV off VSS|ns|max 250|not run|340.1|slow, VSSL at 0.02 V|open" in rows
+
+
+def test_open_rows_keep_their_figures(tmp_path):
+    rows = rows_of(build(tmp_path))
+    assert "VIN pin excursion, both steps|mV|max 50|109.24|98.41|tt|open" in rows
+    assert "Extra VDDL charge, fast step|pC|max 5|11.61|12.20|slow|open" in rows
+    assert "Step charge, low-power over fast|max 0.7|0.98|1.04|slow|open" in rows
+    assert "Rest tail over 0.8 times IOUT1|max 1.2|0.98|0.94|tt|pass" in rows
+
+
+def test_printed_lines_from_the_logs(tmp_path):
+    text = build(tmp_path)
+    rows = rows_of(text)
+    assert "Low-power wake recovery|ns|printed|295.7|407.9|slow, VIN at 1.0 V|printed" in rows
+    assert "Fast wake, peak line deviation|mV|printed|379.27|379.50|slow, VIN at 1.2 V|printed" in rows
+    assert "Low-power peak deviation, 0.4 pC pushed|mV|printed|169.85|173.28|slow, VIN at 1.0 V|printed" in rows
+    assert "Extra VDDL charge, low-power step|pC|printed|11.40|12.70|slow|printed" in rows
+    assert "IOUT1 excursion, fast steps|%|printed|0.48|0.51|slow|printed" in rows
+    assert "Quiescent current, VDD and VDDL|uA|printed|32.48|25.56|tt|printed" in rows
+    assert text.index("Fast wake recovery, 1 pF") < text.index("Low-power wake recovery") \
+        < text.index("Fast recovery, 0.4 pC drawn")
+
+
+def test_a_failed_row_says_fail():
+    run = macro_run()
+    for item in run.report["checks"]["spec"]["items"]:
+        if item["name"] == "settle_vssl":
+            del item["pending"]
+    assert "Fast settling, VSSL 20 mV off VSS|ns|max 250|not run|340.1|slow, VSSL at 0.02 V|fail" \
+        in rows_of("\n".join(datasheet.disturbance_table(run)))
+
+
+def test_a_row_missing_from_the_run_fails():
+    run = macro_run()
+    run.results = [result for result in run.results if result.row != "kick_up_fast"]
+    with pytest.raises(DatasheetError, match="no result of row kick_up_fast"):
+        datasheet.disturbance_table(run)
+
+
+def test_a_row_missing_from_the_values_file_stops_the_datasheet(tmp_path):
+    folder = copied(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("vin_kick_disturb,")))
+    out = tmp_path / "tables.rst"
+    code = datasheet.main(["--macro", str(values), "--core", str(CASES / "core" / "spec" / "values.csv"),
+                           "--macro-config", str(CASES / "macro.toml"),
+                           "--core-config", str(CASES / "core.toml"), "--out", str(out)])
+    assert code == 1 and not out.exists()
+
+
+def test_a_missing_rest_level_fails():
+    run = macro_run()
+    run.results = [result for result in run.results
+                   if not (result.row == "wake_fast" and result.where == "slow vin=1.2")]
+    with pytest.raises(DatasheetError, match="row wake_fast at slow has"):
+        datasheet.disturbance_table(run)
+
+
+def test_a_missing_vssl_offset_fails():
+    run = macro_run()
+    run.results = [result for result in run.results
+                   if not (result.row == "tail_vssl" and result.conditions.get("vssl") == "0.02")]
+    with pytest.raises(DatasheetError, match="row tail_vssl at tt has"):
+        datasheet.disturbance_table(run)
+
+
+def test_a_row_without_its_verdict_fails():
+    run = macro_run()
+    items = run.report["checks"]["spec"]["items"]
+    items[:] = [item for item in items if item["name"] != "step_charge"]
+    with pytest.raises(DatasheetError, match="no verdict of row step_charge"):
+        datasheet.disturbance_table(run)
+
+
+def test_a_mismatch_row_without_its_verdict_fails():
+    run = macro_run()
+    items = run.report["checks"]["spec"]["items"]
+    items[:] = [item for item in items if item["name"] != "wake_fast_mismatch"]
+    with pytest.raises(DatasheetError, match="no verdict of row wake_fast_mismatch"):
+        datasheet.mismatch_table(run)
+
+
+def test_a_missing_bench_log_fails(tmp_path):
+    folder = copied(tmp_path)
+    (folder / "spec" / "disturb" / "slow_vin_0.8" / "post.log").unlink()
+    with pytest.raises(DatasheetError, match="slow_vin_0.8: no run.log or post.log"):
+        datasheet.disturbance_table(macro_run(folder))
+
+
+def test_a_figure_missing_from_its_log_fails(tmp_path):
+    folder = copied(tmp_path)
+    log = folder / "spec" / "iq" / "slow" / "run.log"
+    log.write_text(log.read_text().replace("iq_ua = ", "iq_total = "))
+    with pytest.raises(DatasheetError, match="no line 'iq_ua = number'"):
+        datasheet.disturbance_table(macro_run(folder))
+
+
+def test_a_report_without_its_spec_check_fails(tmp_path):
+    folder = copied(tmp_path)
+    report = folder / "report.json"
+    report.write_text(json.dumps(json.loads(report.read_text()) | {"checks": {}}))
+    with pytest.raises(DatasheetError, match="no verdict of row wake_fast"):
+        datasheet.disturbance_table(macro_run(folder))
+
+
 # ------------------------------------------------------------------------------
 # model table
 # ------------------------------------------------------------------------------
@@ -115,7 +266,7 @@ def test_model_absent_is_said(tmp_path):
 
 
 def test_model_present_gives_its_table(tmp_path):
-    rows = rows_of(build(tmp_path, run="model"))
+    rows = model_rows("model")
     assert "Fast fall|110.2|145.2|-24.10" in rows
     assert "Fast settling, model against transistors|110.2|145.2|24.11 (max 15)" in rows
     assert "Total|71.2|100.00" in rows
@@ -124,7 +275,7 @@ def test_model_present_gives_its_table(tmp_path):
 
 def test_model_row_without_its_log_fails(tmp_path):
     with pytest.raises(DatasheetError, match="command.log: missing"):
-        build(tmp_path, run="model_no_log")
+        model_rows("model_no_log")
 
 
 # ------------------------------------------------------------------------------

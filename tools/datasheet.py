@@ -7,11 +7,13 @@
 Every row of a configuration that the datasheet places must have its results
 in the run, at every corner that the row covers. The model's table is the one
 exception: it is printed when the run holds the model bench's row and said to
-be absent otherwise.
+be absent otherwise. Figures printed without a row are read from the logs of
+the runs that gave a row its results, and a missing log or figure fails too.
 """
 
 import argparse
 import csv
+import itertools
 import json
 import math
 import re
@@ -35,13 +37,14 @@ WIDTH = 88
 TYPICAL = "tt"
 MODEL_BENCH = "model"
 MODEL_LOG = "command.log"
+BENCH_LOGS = ("run.log", "post.log")
 VERDICTS = ("PASS", "OPEN", "FAIL")
 DECIMALS = {"ns": 1, "%": 2, "deg": 1, "uA": 2, "us": 2, "codes": 0, "mV": 2,
-            "nV/rtHz": 1, "um2": 0, "": 2}
+            "nV/rtHz": 1, "um2": 0, "pC": 2, "": 2}
 
 # table and label of every row that the datasheet places
-CORNER_TABLE, TRIM_TABLE, TYPICAL_TABLE, MISMATCH_TABLE, CORE_TABLE, LAYOUT_TABLE, MODEL_TABLE = (
-    "corners", "trim", "typical", "mismatch", "core", "layout", "model")
+(CORNER_TABLE, TRIM_TABLE, TYPICAL_TABLE, MISMATCH_TABLE, CORE_TABLE, LAYOUT_TABLE, MODEL_TABLE,
+ DISTURB_TABLE) = ("corners", "trim", "typical", "mismatch", "core", "layout", "model", "disturb")
 ROWS = {
     "settle_rise":                (CORNER_TABLE, "Fast rise, 0.8 to 1.2 V"),
     "settle_fall":                (CORNER_TABLE, "Fast fall, 1.2 to 0.8 V"),
@@ -73,10 +76,40 @@ ROWS = {
     "trim_step_max_mismatch":     (MISMATCH_TABLE, "Largest trim step"),
     "trim_monotonic_mismatch":    (MISMATCH_TABLE, "Smallest trim step"),
     "offset_3sigma":              (MISMATCH_TABLE, "Offset, mean and 3 sigma"),
+    "wake_fast_mismatch":         (MISMATCH_TABLE, "Fast wake recovery"),
+    "rest_tail_ratio_mismatch":   (MISMATCH_TABLE, "Rest tail over 0.8 times IOUT1"),
+    "mode_peak_ratio_mismatch":   (MISMATCH_TABLE, "Peak VSSL current, fast over low-power fall"),
     "core_settle":                (CORE_TABLE, "Fast settling, larger of both steps"),
     "core_area":                  (LAYOUT_TABLE, "Core area, bounding box"),
     "model_settle":               (MODEL_TABLE, "Fast settling, model against transistors"),
+    "wake_fast":                  (DISTURB_TABLE, "Fast wake recovery, 1 pF at 0 V"),
+    "kick_down_fast":             (DISTURB_TABLE, "Fast recovery, 0.4 pC drawn"),
+    "kick_up_fast":               (DISTURB_TABLE, "Fast recovery, 0.4 pC pushed"),
+    "vin_kick_disturb":           (DISTURB_TABLE, "VIN pin excursion, wake and kicks"),
+    "vin_kick_settle":            (DISTURB_TABLE, "VIN pin excursion, both steps"),
+    "rest_tail_ratio":            (DISTURB_TABLE, "Rest tail over 0.8 times IOUT1"),
+    "tail_vssl":                  (DISTURB_TABLE, "Tail current, VSSL 20 mV off VSS"),
+    "settle_vssl":                (DISTURB_TABLE, "Fast settling, VSSL 20 mV off VSS"),
+    "step_charge":                (DISTURB_TABLE, "Extra VDDL charge, fast step"),
+    "mode_charge_ratio":          (DISTURB_TABLE, "Step charge, low-power over fast"),
 }
+
+# figures printed without a row, each below the row whose runs print it
+PRINTED = {
+    "wake_fast":       (("wake_lp_ns", "Low-power wake recovery", "ns"),
+                        ("wake_fast_peak_mv", "Fast wake, peak line deviation", "mV"),
+                        ("wake_lp_peak_mv", "Low-power wake, peak line deviation", "mV")),
+    "kick_down_fast":  (("kick_down_lp_ns", "Low-power recovery, 0.4 pC drawn", "ns"),
+                        ("kick_down_fast_peak_mv", "Fast peak deviation, 0.4 pC drawn", "mV"),
+                        ("kick_down_lp_peak_mv", "Low-power peak deviation, 0.4 pC drawn", "mV")),
+    "kick_up_fast":    (("kick_up_lp_ns", "Low-power recovery, 0.4 pC pushed", "ns"),
+                        ("kick_up_fast_peak_mv", "Fast peak deviation, 0.4 pC pushed", "mV"),
+                        ("kick_up_lp_peak_mv", "Low-power peak deviation, 0.4 pC pushed", "mV")),
+    "rest_tail_ratio": (("iq_ua", "Quiescent current, VDD and VDDL", "uA"),),
+    "step_charge":     (("lp_charge_pc", "Extra VDDL charge, low-power step", "pC"),
+                        ("iout_kick_pct", "IOUT1 excursion, fast steps", "%")),
+}
+CONDITION_NAMES = {"vin": "VIN", "vssl": "VSSL"}
 
 # model bench figures printed without a row, per step
 MODEL_STEPS = (("fast", "rise", "Fast rise"), ("fast", "fall", "Fast fall"),
@@ -236,6 +269,7 @@ class Run:
         self.corners = self.config["corners"]
         self.results = read_values(self.values, self.corners)
         self.report = read_report(self.values)
+        self.report_path = self.values.parent.parent / "report.json"
 
         for row in self.config["rows"]:
             if row not in ROWS:
@@ -272,6 +306,39 @@ class Run:
 
     def has(self, row):
         return any(result.row == row for result in self.results)
+
+    def verdict(self, row):
+        """The run's verdict on a row: pass, fail, error, open (on the pending list) or stretch."""
+        if self.spec(row).get("stretch"):
+            return "stretch"
+        items = self.report.get("checks", {}).get("spec", {}).get("items", [])
+        found = [item for item in items if item.get("name") == row]
+        if len(found) != 1 or found[0].get("status") not in ("pass", "fail", "error"):
+            raise DatasheetError(f"{self.report_path}: no verdict of row {row}")
+        return "open" if "pending" in found[0] else found[0]["status"]
+
+    def by_condition(self, row):
+        """Nominal results of a row at each corner that it covers, one for each of its conditions."""
+        at = {name.lower(): values if isinstance(values, list) else [values]
+              for name, values in sorted(self.spec(row).get("at", {}).items())}
+        expected = set(itertools.product(*[[level(value) for value in values] for values in at.values()]))
+        found = {}
+        for corner in self.covered(row):
+            results = self.of(row, corner)
+            held = {tuple(level(result.conditions.get(name)) for name in at) for result in results}
+            if held != expected or any(set(result.conditions) != set(at) for result in results):
+                raise DatasheetError(f"{self.values}: row {row} at {corner} has "
+                                     f"{[result.where for result in results]}, expected each of {at}")
+            found[corner] = results
+        return found
+
+
+def level(value):
+    """A condition's value as a number where it is one, so that 1 and 1.0 are the same level."""
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return str(value)
 
 
 # ------------------------------------------------------------------------------
@@ -325,6 +392,14 @@ def table(heading, rows):
         return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
     return [rule, line(heading), rule] + [line(cells) for cells in rows] + [rule, ""]
+
+
+def place(result):
+    """Corner and conditions of a result in words."""
+    words = [result.corner]
+    for name, value in result.conditions.items():
+        words.append(f"{CONDITION_NAMES[name]} at {value} V" if name in CONDITION_NAMES else f"{name}={value}")
+    return ", ".join(words)
 
 
 def paragraph(text):
@@ -430,7 +505,7 @@ def mismatch_table(run):
             statistics = {result.statistic for result in results}
             if len(statistics) != 1 or None in statistics:
                 raise DatasheetError(f"{run.values}: row {row} lacks its statistic")
-            value = span([result.value for result in results], unit)
+            value = span([result.value for result in results], unit) + judged(run, row)
             rows.append([ROWS[row][1], unit, limit(spec, unit), join(corners),
                          str(spec["samples"]), value, results[0].where])
             continue
@@ -441,8 +516,61 @@ def mismatch_table(run):
                                      f"{sorted(samples)}, expected 1 to {spec['samples']}")
         found = worst(spec, results)
         rows.append([ROWS[row][1], unit, limit(spec, unit), join(corners), str(spec["samples"]),
-                     number(found.value, unit), f"{found.corner}, sample {found.sample}"])
+                     number(found.value, unit) + judged(run, row), f"{found.corner}, sample {found.sample}"])
     return table(["Figure", "Unit", "Limit", "Corners", "Samples", "Worst", "At"], rows)
+
+
+def judged(run, row):
+    """The run's verdict after a worst result, where the row was not passed."""
+    verdict = run.verdict(row)
+    return "" if verdict in ("pass", "stretch") else f" ({verdict})"
+
+
+def read_bench_logs(folder):
+    """The printed figures of one run of a bench, from its deck's log and its script's."""
+    logs = [folder / name for name in BENCH_LOGS if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder}: no {' or '.join(BENCH_LOGS)}")
+    figures = {}
+    for log in logs:
+        figures.update(read_printed(log))
+    return figures
+
+
+def printed_results(run, row, name, unit):
+    """A figure printed without a row, from each run of the row's bench that gave the row a result."""
+    bench = run.spec(row).get("figure", "").partition(".")[0]
+    found = {}
+    for corner, results in run.by_condition(row).items():
+        found[corner] = []
+        for result in results:
+            # signoff names each run's folder after its place, as values.csv writes it
+            folder = run.values.parent / bench / re.sub(r"[^\w.+-]", "_", result.where)
+            figures = read_bench_logs(folder)
+            if name not in figures:
+                raise DatasheetError(f"{folder}: no line '{name} = number' in {', '.join(BENCH_LOGS)}")
+            found[corner].append(result._replace(row=name, value=figures[name], unit=unit))
+    return found
+
+
+def worst_line(run, label, unit, spec, found, verdict):
+    """One line of the disturbance table: the worst at each corner and where the worst of all is."""
+    cells = [number(worst(spec, found[corner]).value, unit) if corner in found else "not run"
+             for corner in run.corners]
+    overall = worst(spec, [result for results in found.values() for result in results])
+    return [label, unit, limit(spec, unit)] + cells + [place(overall), verdict]
+
+
+def disturbance_table(run):
+    rows = []
+    for row in run.rows(DISTURB_TABLE):
+        spec = run.spec(row)
+        unit = run.of(row)[0].unit
+        rows.append(worst_line(run, ROWS[row][1], unit, spec, run.by_condition(row), run.verdict(row)))
+        for name, label, printed_unit in PRINTED.get(row, ()):
+            rows.append(worst_line(run, label, printed_unit, {}, printed_results(run, row, name, printed_unit),
+                                   "printed"))
+    return table(["Figure", "Unit", "Limit"] + run.corners + ["Worst at", "Verdict"], rows)
 
 
 def layout_table(core, macro):
@@ -552,7 +680,8 @@ def document(macro, core):
 
     lines += title(4, "Mismatch")
     lines += paragraph("The worst result of each row over its fixed-seed mismatch samples is given "
-                       "below. The nominal results above contain no sample.")
+                       "below. The nominal results above contain no sample. A row that the run did "
+                       "not pass has the run's verdict after its worst result.")
     lines += mismatch_table(macro)
 
     lines += title(5, "Drawn core")
@@ -564,6 +693,16 @@ def document(macro, core):
 
     lines += title(6, "Model against transistors")
     lines += model_tables(macro)
+
+    lines += title(7, "Line driver on the die")
+    lines += paragraph("The line's recovery when a consumer wakes on it or kicks charge into it, the "
+                       "VIN pin's excursion, the rest tail and the supply charge of a step are given "
+                       "below at each corner that a row covers. Where a corner holds several rest "
+                       "levels or VSSL offsets, its worst result is given, and the worst of all is "
+                       "named with the run's verdict on the row. An open row is unmet and stands on "
+                       "the list of open items. Printed lines have no limit and come from the logs of "
+                       "the same runs as the row above them, and their greatest value is given.")
+    lines += disturbance_table(macro)
     return "\n".join(lines).rstrip() + "\n"
 
 
