@@ -37,8 +37,8 @@ The blocks are connected as shown below.
          | VBN, VBNC             ^ T4..T0                         |        |
          v                                                        |        |
    +--------------------------- kb_core ----------------------------------+
-   | kb_ota   folded cascode, lvt pair, 4 uA tail on VSSL   ---------------> VLINE
-   | kb_adapt flipped followers, boost to tail and folds    <- MODE        |
+   | kb_ota   folded cascode, lvt pair, 3.8 uA static tail  ---------------> VLINE
+   | kb_adapt cross-coupled boost into the tail and folds   <- MODE        |
    +-----------------------------------------------------------------------+
           ^ VIN (via 10 kohm)      ^ SENSE (tied to VLINE)
 
@@ -206,8 +206,8 @@ C dV/dt = (I_tail + I_boost) tanh(Vd / a), with the boost as it reaches the
 line, swept on the core at each step's final input level. The boost follows
 its static curve through a first-order lag, and the input pin sits behind the
 10 kohm source with its own capacitance. The pin also carries the charge that
-the input pair's gate returns to it as the boost builds and collapses, fitted
-as a charge per ampere of boost. C, a, I_tail and
+the cell's kick capacitor returns to it as the boost builds and collapses,
+because the pin sags by up to 80 mV while the boost builds. C, a, I_tail and
 the input capacitance come from block simulations at the corner, and the lag
 and the kick are fitted from a cell step with INN behind an 80 ns RC. Section
 4.6 compares its settling times with a transistor step of the same run.

@@ -29,8 +29,8 @@ tail rests at 4 uA.
        | VBN, VBNC             ^ T4..T0                         |        |
        v                                                        |        |
  +--------------------------- kb_core ----------------------------------+
- | kb_ota   folded cascode, lvt pair, 4 uA tail on VSSL   ---------------> VLINE
- | kb_adapt flipped followers, boost to tail and folds    <- MODE        |
+ | kb_ota   folded cascode, lvt pair, 3.8 uA static tail  ---------------> VLINE
+ | kb_adapt cross-coupled boost into the tail and folds   <- MODE        |
  +-----------------------------------------------------------------------+
         ^ VIN (via 10 kohm)      ^ SENSE (tied to VLINE)
 ```
