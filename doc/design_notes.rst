@@ -388,8 +388,9 @@ slow.
 ----------------------------------
 With a 3.7 uA static tail the VSSL current was 4.24 uA at 1.2 V in, because
 the cell's rest boost reaches 0.44 uA there and the sink ratio came out near
-4.6 (note 3.7). The static tail was cut to 3.6 uA (w=36.5), which gives 3.87
-to 4.09 uA over 0.8 to 1.2 V (iq bench, tt).
+4.6 (note 3.7). The static tail was cut to 3.6 uA, which gives 3.87 to 4.09 uA
+over 0.8 to 1.2 V (iq bench, tt). It was w=36.5 on the reference unit of that
+revision and became w=261 when the unit was enlarged (note 1.9).
 
 4.2 Trim drift read zero
 ------------------------
