@@ -522,3 +522,40 @@ extracted core. The ``make boost`` figures quoted in the notes above are of the
 cell alone on its schematic. On the core the boost at 0.4 V of error is 107 uA
 at tt inside the line range, and the collapse lag at 4 uA is 16.4 to 30.4 ns over the five
 CI corners (``make boost``, extracted core).
+
+7. Line driver rebuilt for the die
+==================================
+
+7.1 Rebuilt driver lost the step over mismatch
+----------------------------------------------
+A rebuilt line driver was drawn and run, and was not taken into this
+revision. Its cell put both followers on flipped voltage followers, so each
+follower node tracks its gate both ways and its shunt takes any sensing
+current, with no sink copy and so no regeneration. A dead-zone current from
+VBN held every output off near zero error, MODE switched four of five
+sensing units, and the tail diode sat on VSSL with its copy and a 25 um2
+capacitor (XCT) to VSSL. The OTA's tail became 14 units of w=1, l=8 on a
+one-unit diode on VSSL fed with 0.27 uA, held by 64 um2, and the cell sank a
+twentieth of its tail boost from the folding cascodes' gate.
+
+On the extracted core (``.ci/run`` on a clean clone of that revision, stopped
+before its verdict, figures read from its run folders) it met the wake at
+every corner and rest level (183.6 ns worst, slow at 0.8 V), the kicks (172.8
+ns worst), the VIN pin in the disturb bench (41.9 mV worst, fast at 1.2 V),
+the rest tail ratio (1.055 worst of the 5 samples finished at fast), the step
+charge (4.72 pC worst nominal, fast) and the charge ratio (0.55 worst). It
+missed the fast overshoot at cross_hot (6.04%, the specification's limit is
+5%) and, in mismatch sample 4 at tt, slow and cross_cold, overshot by 7.4 to
+7.8% in both modes, with a 266.5 ns rise and a 260.4 ns wake at slow. The
+likely cause, not yet confirmed by a run of its own, is the dead zone. The
+sample's sensing offset would nearly cancel the dead-zone current, so the
+boost outlives the error, and XCT, which holds the VIN kick and the mode ratio
+in their limits, holds the boost longer still. On the schematic the same
+sample overshot by 4.58% at slow. Eight changes of XCT, the tail copy ratio,
+the leg copy, the cascode sink and the dead-zone current (``signoff sim
+--schematic --samples 5`` at slow and cross_cold, scratch copies, not kept)
+moved the overshoot between 0.27% and 4.81% and the mode ratio between 2.80
+and 3.39, never both inside their limits with margin for extraction. The next
+attempt needs a dead zone set by a matched pair of sensing units, not against
+a VBN copy, and a tail-gate hold that slows the boost's rise but not its
+collapse.
