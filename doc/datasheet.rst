@@ -107,6 +107,18 @@ tools/plots.py from the settle bench on the extracted core
    Figure 1. VLINE after a rising and a falling step at tt, fast and
    low-power modes, extracted core (settle bench, ``make plots``).
 
+Section 4.7 gives the line as the die disturbs it. Three events are applied to
+the line at rest at 0.8, 1.0 and 1.2 V, each from rest and in both modes. A
+wake switches a consumer's 1 pF, discharged to 0 V, onto the line through
+100 ohm, and a kick draws 0.4 pC from the line or pushes it in as 20 uA for
+20 ns. Recovery runs from the event to the line's last entry into 1% of its
+rest level. The VIN pin's excursion is its largest distance from the source.
+In a step it is counted from where the pin first comes within 1% of the step.
+The tail at tt and the fast settling at slow and cross_hot are taken with
+VSSL 20 mV above and below VSS. The step charge is the VDDL charge of a step
+above the rest current at the step's final level, from the edge to 1 us after
+it. The rows marked open are not met by this revision's line driver.
+
 .. include:: datasheet_tables.rst
 
 5. Trim procedure

@@ -63,7 +63,7 @@ simulations of the extracted core and compares it with a transistor step.
 | Peak VSSL current of the falling step, fast over low-power | 3 min | 3.15 (3.40 at tt) | fast | extracted core | korebias CI |
 | Low-power rise / fall (printed) | none | 182.5 / 253.4 ns | slow | extracted core | korebias CI |
 | Tail at VSSL, 0.8 / 1.0 / 1.2 V in | 3.8 to 4.2 uA | 3.84 to 4.11 uA | tt | extracted core | korebias CI |
-| Total quiescent current | 50 uA | 32.6 uA | tt | extracted core and schematics | korebias CI |
+| Total quiescent current | 50 uA | 32.5 uA | tt | extracted core and schematics | korebias CI |
 | Trimmed output error, worse output | +-3% | +0.84% | fast, 1.98 V | schematic | korebias CI |
 | Trimmed error, 10 mismatch samples | +-3% | -1.15% / -1.47% | tt / cross_cold | schematic | korebias CI |
 | Untrimmed error (printed) | none | -12.1% to +20.2% | cross_hot / cross_cold | schematic | korebias CI |
@@ -77,8 +77,17 @@ simulations of the extracted core and compares it with a transistor step.
 | Noise at 100 kHz (stretch, from .noise) | 100 nV/rtHz | 82.5 nV/rtHz | cross_hot | extracted core | korebias CI |
 | Core area (printed) | none | 16613 um2 | | layout | kb_core CI |
 | DRC (KLayout and Magic) / LVS / extraction | zero, match | zero / match / 1082 fF wiring | | layout | kb_core CI |
-| Fast settling, model against transistors (larger of both steps) | 15% | 9.3% (150.8 against 145.1 ns) | tt | model on the extracted core | korebias CI, model bench |
+| Fast settling, model against transistors (larger error of both steps) | 15% | 9.3% on the rise (80.0 against 88.3 ns), 3.9% on the fall | tt | model on the extracted core | korebias CI, model bench |
+| Wake recovery, model against transistors (printed) | none | 112.7 against 226.2 ns | tt | model on the extracted core | korebias CI, model bench |
 | Low-power settling, model against transistors | none | 1.9% | tt | model on the extracted core | korebias CI, model bench |
+| Wake recovery, 1 pF at 0 V onto the line at 0.8, 1.0, 1.2 V, fast (open) | 250 ns | 389.0 ns | slow, 1.0 V | extracted core | korebias CI |
+| Recovery after 0.4 pC drawn / pushed, fast | 250 ns | 203.6 / 195.5 ns | slow, 0.8 V | extracted core | korebias CI |
+| VIN pin excursion, steps / wake and kicks (open) | 50 mV | 109.2 / 79.6 mV | tt / fast, 1.2 V | extracted core | korebias CI |
+| Rest tail over 0.8 x IOUT1, nominal / 20 samples (open) | 1.2 | 1.27 / 1.81 | fast | extracted core | korebias CI |
+| Tail with VSSL 20 mV below / above VSS (open) | 3.8 to 4.2 uA | 7.22 / 2.16 uA | tt | extracted core | korebias CI |
+| Fast settling with VSSL 20 mV off VSS (open) | 250 ns | 340.1 ns | slow, +20 mV | extracted core | korebias CI |
+| Extra VDDL charge of a fast step / low-power over fast (open) | 5 pC / 0.7 | 12.07 pC / 1.03 | fast / slow | extracted core | korebias CI |
+| Fast over low-power peak VSSL current, 5 samples (open) | 3 min | 2.94 | cross_cold | extracted core | korebias CI |
 | Planted faults: trim_weight, mode_dead / pair_cross | caught | caught / caught | | schematic and layout | korebias CI / kb_core CI |
 
 The quiescent current comes from the extracted core on VDDL and the schematic
