@@ -227,9 +227,13 @@ def read_values(path, corners):
     return results
 
 
+def report_path(values_path):
+    return Path(values_path).parent.parent / "report.json"
+
+
 def read_report(values_path):
     """The report.json of the run that wrote values_path; a partial run is refused."""
-    path = Path(values_path).parent.parent / "report.json"
+    path = report_path(values_path)
     if not path.is_file():
         raise DatasheetError(f"{path}: missing; the tables need a whole `signoff run`, not `signoff sim`")
     try:
@@ -269,7 +273,6 @@ class Run:
         self.corners = self.config["corners"]
         self.results = read_values(self.values, self.corners)
         self.report = read_report(self.values)
-        self.report_path = self.values.parent.parent / "report.json"
 
         for row in self.config["rows"]:
             if row not in ROWS:
@@ -314,7 +317,7 @@ class Run:
         items = self.report.get("checks", {}).get("spec", {}).get("items", [])
         found = [item for item in items if item.get("name") == row]
         if len(found) != 1 or found[0].get("status") not in ("pass", "fail", "error"):
-            raise DatasheetError(f"{self.report_path}: no verdict of row {row}")
+            raise DatasheetError(f"{report_path(self.values)}: no verdict of row {row}")
         return "open" if "pending" in found[0] else found[0]["status"]
 
     def by_condition(self, row):
@@ -579,7 +582,7 @@ def layout_table(core, macro):
     for key, label in LAYOUT_CHECKS:
         check = checks.get(key)
         if not check or not check.get("items"):
-            raise DatasheetError(f"{core.values.parent.parent / 'report.json'}: no {key} check")
+            raise DatasheetError(f"{report_path(core.values)}: no {key} check")
         # the report names the run's own netlist, which means nothing in the datasheet
         texts = "; ".join(re.sub(r" in \S+$", "", item["text"]) for item in check["items"])
         rows.append([label, check["status"], texts])
