@@ -91,11 +91,14 @@ cross_cold  ss       low       1.62 V  0 C
 =============================
 
 Settling is 1% of a 0.4 V step between 0.8 and 1.2 V, each step starting from
-rest at its start level. Overshoot is a share of the same step. Phase margin
-is the least over inputs of 0.8, 1.0 and 1.2 V. The trimmed and untrimmed
-errors are against 5.0 uA, taken on the output further from it, and the drift
-is the trimmed output's largest minus smallest value over 0 to 105 C, as a
-share of its 27 C value. Mismatch uses fixed seeds.
+rest at its start level. Overshoot is a share of the same step. Both hold for
+that step alone. Smaller steps can overshoot more and settle more slowly.
+Rising steps of 0.2 to 0.25 V overshoot by more than 5% at several corners in
+both modes, and fast-mode steps of 0.2 V can take longer than 250 ns to settle
+at slow. Phase margin is the least over inputs of 0.8, 1.0 and 1.2 V. The
+trimmed and untrimmed errors are against 5.0 uA, taken on the output further
+from it, and the drift is the trimmed output's largest minus smallest value
+over 0 to 105 C, as a share of its 27 C value. Mismatch uses fixed seeds.
 
 The line's steps at tt in both modes are shown in Figure 1, drawn by
 tools/plots.py from the settle bench on the extracted core

@@ -322,3 +322,9 @@ not yet had a separate review reading.
      - ``make boost`` on the extracted core: at least 44.5 uA at 0.25 V
        at every CI corner. settle: 190.2 ns worst on the extracted core.
        Met
+   * - 52
+     - Overshoot and settling were stated without their step. Smaller steps
+       can overshoot past 5% or settle past 250 ns.
+     - overstated documents
+     - Datasheet section 4 and the README results name the 0.4 V step alone.
+     - no bench here steps under 0.4 V

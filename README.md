@@ -57,7 +57,7 @@ simulations of the extracted core and compares it with a transistor step.
 | Fast rise / fall, all corners | 250 ns | 137.8 / 190.2 ns | slow | extracted core | korebias CI |
 | Fast settling, larger of both (core_settle) | 250 ns | 190.2 ns | slow | extracted core | kb_core CI |
 | Fast rise / fall, 5 mismatch samples at tt, slow, cross_hot, cross_cold | 250 ns | 157.7 / 214.3 ns | slow | extracted core | korebias CI |
-| Overshoot, fast / low-power | 5% | 0.84% / 0.22% | fast | extracted core | korebias CI |
+| Overshoot of the 0.4 V step, fast / low-power | 5% | 0.84% / 0.22% | fast | extracted core | korebias CI |
 | Fast overshoot, 5 mismatch samples at slow, cross_hot, cross_cold | 5% | 1.09% | cross_cold | extracted core | korebias CI |
 | Phase margin, fast / low-power | 60 deg min | 77.2 / 77.2 deg | cross_cold | extracted core | korebias CI |
 | Peak VSSL current of the falling step, fast over low-power | 3 min | 3.15 (3.40 at tt) | fast | extracted core | korebias CI |
@@ -162,11 +162,10 @@ the layout (`PYTHON_EXE`, by default `/opt/eda/bin/python3`), and `signoff`,
 the sign-off command installed on the machine, which also runs Magic, netgen
 and KLayout for the drawn core. `signoff` judges every row of the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
-off. In this revision both configurations end with SIGNOFF PASS. The items
-left in `signoff/pending` are the project's own design targets, which no row
-of the specification holds: the boost's collapse lag, the reference unit's
-inversion coefficient and the schematic target for fast settling over
-mismatch. CI prints them after the sign-off.
+off. In this revision kb_core ends with SIGNOFF PASS and korebias with
+SIGNOFF OPEN. Every row of the specification is met, and the open items in
+`signoff/pending` are the project's own targets, the line driver's rows on the
+die among them. CI prints them after the sign-off.
 
 ## 6. Files
 
